@@ -1,0 +1,228 @@
+"""Clock measurements"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+FIRST_EDGE = 3
+START_BUDGET = 50e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file whose vectors share one time base."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is not a waveform table: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path} has {data.shape[1]} columns, {2 * len(names)} expected")
+    time = data[:, 0]
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, column], time):
+            raise MeasureError(f"{path} holds vectors on different time bases")
+    if not np.all(np.diff(time) >= 0) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} has a broken time axis or values")
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising):
+    """Times at which the value crosses the level, linearly interpolated."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edges(time, clock, vdd):
+    """Rising and falling edges at half supply, each falling edge after the first rise."""
+    rises = crossings(time, clock, vdd / 2, True)
+    falls = crossings(time, clock, vdd / 2, False)
+    if len(rises):
+        falls = falls[falls > rises[0]]
+    return rises, falls
+
+
+def whole_periods(rises, falls, count, first=FIRST_EDGE, after=0.0):
+    """The count whole periods that start at the first-th rising edge after a time."""
+    rises = rises[rises > after]
+    need = first + count
+    if len(rises) < need:
+        raise MeasureError(f"only {len(rises)} rising CLK edges after {after * 1e6:.3f} us, {need} needed")
+    start, stop = rises[first - 1], rises[first - 1 + count]
+    high = 0.0
+    for k in range(first - 1, first - 1 + count):
+        fall = falls[(falls > rises[k]) & (falls < rises[k + 1])]
+        if len(fall) != 1:
+            raise MeasureError(f"period from {rises[k] * 1e6:.3f} us has {len(fall)} falling edges")
+        high += fall[0] - rises[k]
+    return start, stop, high / (stop - start)
+
+
+def average(time, value, start, stop):
+    """Mean of a sampled signal over a window, by the trapezoidal rule."""
+    inside = (time > start) & (time < stop)
+    points_t = np.concatenate(([start], time[inside], [stop]))
+    points_v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return np.trapezoid(points_v, points_t) / (stop - start)
+
+
+def half_periods(rises, falls, after):
+    """Every whole high and low phase that starts after a time, in order."""
+    marks = sorted([(t, 1) for t in rises if t > after] + [(t, 0) for t in falls if t > after])
+    return [(b[0] - a[0], a[1]) for a, b in zip(marks, marks[1:])]
+
+
+def fmt(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a number")
+    return f"{name} = {value:.6g}"
+
+
+def settled_periods(rises, falls, count):
+    """Whole periods from the first rising edge past both the third edge and the start-up budget."""
+    if len(rises) < FIRST_EDGE:
+        raise MeasureError(f"only {len(rises)} rising CLK edges, {FIRST_EDGE + count} needed")
+    return whole_periods(rises, falls, count, first=1, after=max(START_BUDGET, rises[FIRST_EDGE - 2]))
+
+
+def freq_a(folder, vdd, count=4):
+    """freq_hz, duty_pct, idd_ua and iref_ua over whole range A periods."""
+    time, wave = read_columns(os.path.join(folder, "freq_a.txt"), ["clk", "idd", "iref"])
+    rises, falls = edges(time, wave["clk"], vdd)
+    start, stop, duty = settled_periods(rises, falls, count)
+    return [fmt("freq_hz", count / (stop - start)), fmt("duty_pct", 100 * duty),
+            fmt("idd_ua", -1e6 * average(time, wave["idd"], start, stop)),
+            fmt("iref_ua", -1e6 * average(time, wave["iref"], start, stop))]
+
+
+def split_by_level(time, control, vdd):
+    """Intervals over which a digital control pin stays at one level."""
+    high = control > vdd / 2
+    change = np.nonzero(high[1:] != high[:-1])[0]
+    bounds = [time[0]] + [time[k + 1] for k in change] + [time[-1]]
+    return [(bounds[k], bounds[k + 1], bool(high[np.searchsorted(time, bounds[k], side="right") - 1]))
+            for k in range(len(bounds) - 1)]
+
+
+def range_figures(folder, vdd, count_a=3, count_b=2):
+    """Range A and B frequency from one run, and the shortest half period over the range A half period."""
+    time, wave = read_columns(os.path.join(folder, "range.txt"), ["clk", "range"])
+    rises, falls = edges(time, wave["clk"], vdd)
+    spans = split_by_level(time, wave["range"], vdd)
+    if len(spans) < 3 or spans[0][2] or not spans[1][2]:
+        raise MeasureError("RANGE must start low, then rise, and switch again")
+    a_start, a_stop, _ = settled_periods(rises[rises < spans[0][1]], falls, count_a)
+    period_a = (a_stop - a_start) / count_a
+    b_rises = rises[(rises > spans[1][0]) & (rises < spans[1][1])]
+    # skip the period that the switch cut
+    b_start, b_stop, _ = whole_periods(b_rises, falls, count_b, first=2)
+    period_b = (b_stop - b_start) / count_b
+    halves = half_periods(rises, falls, rises[FIRST_EDGE - 1])
+    if not halves:
+        raise MeasureError("no half period after the third rising edge")
+    shortest = min(length for length, _ in halves)
+    return [fmt("freq_a_hz", 1 / period_a), fmt("freq_b_hz", 1 / period_b),
+            fmt("ratio_ba", period_a / period_b), fmt("min_half_ratio", shortest / (period_a / 2)),
+            fmt("switches", len(spans) - 1)]
+
+
+DRIFT_TEMPERATURES = (-20, 5, 27, 55, 85)
+
+
+def drift(folder, vdd, count=3):
+    """Box-method temperature coefficient of the range A frequency."""
+    lines, freq = [], {}
+    for temp in DRIFT_TEMPERATURES:
+        time, wave = read_columns(os.path.join(folder, f"drift_{temp}"), ["clk"])
+        rises, falls = edges(time, wave["clk"], vdd)
+        start, stop, _ = settled_periods(rises, falls, count)
+        freq[temp] = count / (stop - start)
+        lines.append(fmt(f"freq_{'m' if temp < 0 else ''}{abs(temp)}c_hz", freq[temp]))
+    span = max(DRIFT_TEMPERATURES) - min(DRIFT_TEMPERATURES)
+    box = (max(freq.values()) - min(freq.values())) / (freq[27] * span)
+    return lines + [fmt("tc_ppm_per_c", 1e6 * box)]
+
+
+SUPPLY_LEVELS = (2.7, 3.0, 3.3)
+
+
+def supply(folder, vdd):
+    """Frequency change over the supply levels, in each range, as %/V of the 3.0 V frequency."""
+    time, wave = read_columns(os.path.join(folder, "supply.txt"), ["clk", "supply", "range"])
+    lines, worst = [], None
+    for name, high, first, count in (("a", False, 3, 2), ("b", True, 1, 1)):
+        freq = {}
+        for level in SUPPLY_LEVELS:
+            steady = (np.abs(wave["supply"] - level) < 0.005) & ((wave["range"] > level / 2) == high)
+            if not steady.any():
+                raise MeasureError(f"no steady {level} V stretch in range {name.upper()}")
+            inside = time[steady]
+            begin, end = inside[0], inside[-1]
+            if np.count_nonzero(~steady[(time >= begin) & (time <= end)]):
+                raise MeasureError(f"the {level} V stretch in range {name.upper()} is broken")
+            rises, falls = edges(time, wave["clk"], level)
+            rises = rises[(rises > max(begin, START_BUDGET)) & (rises < end)]
+            start, stop, _ = whole_periods(rises, falls, count, first=first)
+            freq[level] = count / (stop - start)
+            lines.append(fmt(f"freq_{name}_{int(round(level * 10))}_hz", freq[level]))
+        sens = 100 * (max(freq.values()) - min(freq.values())) / freq[3.0] / (max(SUPPLY_LEVELS) - min(SUPPLY_LEVELS))
+        lines.append(fmt(f"sens_{name}_pct_per_v", sens))
+        worst = sens if worst is None else max(worst, sens)
+    return lines + [fmt("sens_pct_per_v", worst)]
+
+
+def startup(folder, vdd, tolerance=0.05):
+    """Time from the supply ramp's start to the first good rising edge, worse of both ranges."""
+    lines, worst = [], None
+    for name in ("a", "b"):
+        time, wave = read_columns(os.path.join(folder, f"startup_{name}.txt"), ["clk"])
+        rises, falls = edges(time, wave["clk"], vdd)
+        if len(rises) < 4:
+            raise MeasureError(f"range {name.upper()} has {len(rises)} rising edges, 4 needed")
+        settled = (rises[-1] - rises[-3]) / 2
+        good = None
+        for k in range(1, len(rises)):
+            inside = (time > rises[k - 1]) & (time < rises[k])
+            swing = wave["clk"][inside]
+            full = swing.size and swing.max() > 0.9 * vdd and swing.min() < 0.1 * vdd
+            if full and abs((rises[k] - rises[k - 1]) - settled) < tolerance * settled:
+                good = rises[k]
+                break
+        if good is None or good >= rises[-3]:
+            raise MeasureError(f"range {name.upper()} has no good period before its settled ones")
+        lines.append(fmt(f"osc_{name}_us", 1e6 * (good - time[0])))
+        worst = good if worst is None else max(worst, good)
+    return lines + [fmt("osc_us", 1e6 * worst)]
+
+
+BENCHES = {"freq_a": freq_a, "range": range_figures, "drift": drift, "supply": supply, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: clock.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+        lines = BENCHES[argv[1]](folder, vdd)
+    except (KeyError, MeasureError) as error:
+        print(f"Error: {error}")
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

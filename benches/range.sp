@@ -1,0 +1,87 @@
+* range: both ranges in one run, RANGE switched at set points of a half period
+
+.include fixture.inc
+.param vdd=3.0 vref=1.2
+.csparam vhalf={vdd/2}
+vsupply vdd_src 0 {vdd}
+
+.save v(CLK) v(RANGE)
+.control
+* run range A past the start-up budget and three more rising edges
+stop when time = 110u
+tran 10n 700u
+meas tran rise1 when v(CLK)=vhalf rise=1 td=50u
+meas tran rise3 when v(CLK)=vhalf rise=3 td=50u
+let half_a = (rise3 - rise1) / 4
+let half_b = 4 * half_a
+let now = 110u
+
+* switch six times: range, phase (1 high, 0 low), share of the half period, dwell after
+let to_range = vector(6)
+let to_range[0] = 1
+let to_range[2] = 1
+let to_range[4] = 1
+let phase = vector(6)
+let phase[0] = 1
+let phase[1] = 1
+let phase[2] = 0
+let phase[3] = 0
+let phase[4] = 0
+let phase[5] = 1
+let share = vector(6)
+let share[0] = 0.1
+let share[1] = 0.5
+let share[2] = 0.9
+let share[3] = 0.1
+let share[4] = 0.5
+let share[5] = 0.9
+let dwell = vector(6)
+let dwell[0] = 230u
+let dwell[1] = 25u
+let dwell[2] = 60u
+let dwell[3] = 25u
+let dwell[4] = 60u
+let dwell[5] = 25u
+
+let k = 0
+while k < 6
+  * find the next half period of the wanted phase from the last edges
+  meas tran last_rise when v(CLK)=vhalf rise=last
+  meas tran last_fall when v(CLK)=vhalf fall=last
+  if to_range[k] = 1
+    let half = half_a
+  else
+    let half = half_b
+  end
+  if last_rise > last_fall
+    let high_start = last_rise
+    let low_start = last_rise + half
+  else
+    let low_start = last_fall
+    let high_start = last_fall + half
+  end
+  if phase[k] = 1
+    let target = high_start + share[k] * half
+  else
+    let target = low_start + share[k] * half
+  end
+  while target < now + 0.2u
+    let target = target + 2 * half
+  end
+  set target_time = "$&target"
+  stop when time = $target_time
+  resume
+  if to_range[k] = 1
+    alter vrange_ctl dc = 1
+  else
+    alter vrange_ctl dc = 0
+  end
+  let now = target + dwell[k]
+  set stop_time = "$&now"
+  stop when time = $stop_time
+  resume
+  let k = k + 1
+end
+wrdata range.txt v(CLK) v(RANGE)
+.endc
+.end

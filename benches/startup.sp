@@ -1,0 +1,15 @@
+* startup: 10 us supply ramp with EN tied to VDD, in each range
+
+.include fixture.inc
+.param vdd=3.0 vref=1.2 en_delay=-1u
+vsupply vdd_src 0 pwl(0 0 10u {vdd})
+
+.save v(CLK)
+.control
+tran 10n 120u
+wrdata startup_a.txt v(CLK)
+alter vrange_ctl dc = 1
+tran 10n 360u
+wrdata startup_b.txt v(CLK)
+.endc
+.end

@@ -1,0 +1,165 @@
+"""Clock measurement tests"""
+
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import clock  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 3.0
+
+
+def square(time, period, duty, start=0.0, vdd=VDD):
+    """A clock with 1 ns edges that is low until start."""
+    phase = np.mod(time - start, period) / period
+    wave = np.where(phase < duty, vdd, 0.0)
+    wave[time < start] = 0.0
+    return wave
+
+
+def write(path, time, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def grid(stop, step=1e-9):
+    return np.arange(0, stop, step)
+
+
+# freq_a on a known clock and supply current
+def test_freq_a_known_clock(tmp_path):
+    time = grid(100e-6)
+    clk = square(time, 10e-6, 0.4, start=5e-6)
+    idd = np.full_like(time, -4e-6)
+    iref = np.full_like(time, -0.8e-6)
+    write(tmp_path / "freq_a.txt", time, clk, idd, iref)
+    values = dict(line.split(" = ") for line in clock.freq_a(str(tmp_path), VDD))
+    assert float(values["freq_hz"]) == pytest.approx(100e3, rel=1e-3)
+    assert float(values["duty_pct"]) == pytest.approx(40.0, abs=0.1)
+    assert float(values["idd_ua"]) == pytest.approx(4.0, rel=1e-6)
+    assert float(values["iref_ua"]) == pytest.approx(0.8, rel=1e-6)
+
+
+# a slow first period must not enter the figure
+def test_freq_a_starts_at_third_edge(tmp_path):
+    time = grid(120e-6)
+    clk = square(time, 10e-6, 0.5, start=30e-6)
+    clk[(time > 5e-6) & (time < 20e-6)] = VDD
+    write(tmp_path / "freq_a.txt", time, clk, np.zeros_like(time), np.zeros_like(time))
+    values = dict(line.split(" = ") for line in clock.freq_a(str(tmp_path), VDD))
+    assert float(values["freq_hz"]) == pytest.approx(100e3, rel=1e-3)
+
+
+def test_freq_a_too_few_periods(tmp_path):
+    time = grid(50e-6)
+    write(tmp_path / "freq_a.txt", time, square(time, 10e-6, 0.5, 5e-6), time * 0, time * 0)
+    with pytest.raises(clock.MeasureError, match="rising CLK edges"):
+        clock.freq_a(str(tmp_path), VDD)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(clock.MeasureError, match="no waveform file"):
+        clock.freq_a(str(tmp_path), VDD)
+
+
+def test_garbled_file(tmp_path):
+    shutil.copy(os.path.join(CASES, "garbled_wrdata.txt"), tmp_path / "freq_a.txt")
+    with pytest.raises(clock.MeasureError):
+        clock.freq_a(str(tmp_path), VDD)
+
+
+def test_wrong_columns(tmp_path):
+    time = grid(100e-6)
+    write(tmp_path / "freq_a.txt", time, square(time, 10e-6, 0.5, 5e-6))
+    with pytest.raises(clock.MeasureError, match="columns"):
+        clock.freq_a(str(tmp_path), VDD)
+
+
+# range: ratio and the shortest half period, with a runt in either order
+def range_case(tmp_path, runt_at, high_length=0.0):
+    time = grid(440e-6, 2e-9)
+    control = np.where((time > 100e-6) & (time < 340e-6), VDD, 0.0)
+    clk = np.where(time < 100e-6, square(time, 10e-6, 0.5, 5e-6), 0.0)
+    b_part = (time >= 100e-6) & (time < 340e-6)
+    clk[b_part] = square(time[b_part], 40e-6, 0.5, 100e-6)
+    a_part = time >= 340e-6
+    clk[a_part] = square(time[a_part], 10e-6, 0.5, 340e-6)
+    if runt_at is not None:
+        # keep only the first 2 us of this high phase
+        clk[(time > runt_at + 2e-6) & (time < runt_at + high_length)] = 0.0
+    write(tmp_path / "range.txt", time, clk, control)
+    return dict(line.split(" = ") for line in clock.range_figures(str(tmp_path), VDD))
+
+
+def test_range_ratio(tmp_path):
+    values = range_case(tmp_path, None)
+    assert float(values["freq_b_hz"]) == pytest.approx(25e3, rel=1e-3)
+    assert float(values["ratio_ba"]) == pytest.approx(0.25, rel=1e-3)
+    assert float(values["min_half_ratio"]) == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("runt_at, high_length", [(360e-6, 5e-6), (140e-6, 20e-6)])
+def test_range_runt_found_in_either_range(tmp_path, runt_at, high_length):
+    values = range_case(tmp_path, runt_at, high_length)
+    assert float(values["min_half_ratio"]) < 0.5
+
+
+# drift picks the widest span whatever the order of temperatures
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_box(tmp_path, order):
+    time = grid(100e-6)
+    for k, temp in enumerate(clock.DRIFT_TEMPERATURES):
+        freq = 100e3 * (1 + order * 50e-6 * (temp - 27))
+        write(tmp_path / f"drift_{temp}", time, square(time, 1 / freq, 0.5, 5e-6))
+    values = dict(line.split(" = ") for line in clock.drift(str(tmp_path), VDD))
+    assert float(values["tc_ppm_per_c"]) == pytest.approx(50, rel=0.02)
+
+
+# supply: the worse of both ranges is reported
+@pytest.mark.parametrize("worse", ["a", "b"])
+def test_supply_worse_range(tmp_path, worse):
+    time = grid(1200e-6, 2e-9)
+    levels = [(0, 3.0, 0), (150e-6, 2.7, 0), (250e-6, 3.3, 0), (350e-6, 3.3, 1), (600e-6, 3.0, 1), (850e-6, 2.7, 1)]
+    supply = np.zeros_like(time)
+    control = np.zeros_like(time)
+    clk = np.zeros_like(time)
+    for k, (start, level, high) in enumerate(levels):
+        stop = levels[k + 1][0] if k + 1 < len(levels) else time[-1] + 1
+        part = (time >= start) & (time < stop)
+        supply[part] = level
+        control[part] = level * high
+        slope = 0.02 if (worse == "b") == bool(high) else 0.005
+        period = (10e-6 if not high else 40e-6) / (1 + slope * (level - 3.0))
+        clk[part] = square(time[part], period, 0.5, start + 1e-6, level)
+    write(tmp_path / "supply.txt", time, clk, supply, control)
+    values = dict(line.split(" = ") for line in clock.supply(str(tmp_path), VDD))
+    assert float(values["sens_pct_per_v"]) == pytest.approx(2.0, rel=0.05)
+    assert float(values[f"sens_{worse}_pct_per_v"]) == pytest.approx(2.0, rel=0.05)
+
+
+# startup: the first period within 5% of the settled one, after a slow start
+def test_startup_time(tmp_path):
+    for name, period, stop in (("a", 10e-6, 150e-6), ("b", 40e-6, 400e-6)):
+        time = grid(stop, 4e-9)
+        clk = square(time, period, 0.5, 30e-6)
+        # the second rise is missing, so the first good edge is the third
+        clk[(time >= 30e-6 + period - 1e-9) & (time < 30e-6 + 1.5 * period)] = 0.0
+        write(tmp_path / f"startup_{name}.txt", time, clk)
+    values = dict(line.split(" = ") for line in clock.startup(str(tmp_path), VDD))
+    assert float(values["osc_a_us"]) == pytest.approx(60.0, abs=0.1)
+    assert float(values["osc_b_us"]) == pytest.approx(150.0, abs=0.1)
+    assert float(values["osc_us"]) == pytest.approx(150.0, abs=0.1)
+
+
+def test_main_reports_error(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.0")
+    assert clock.main(["clock.py", "freq_a"]) == 1
+    assert capsys.readouterr().out.startswith("Error:")

@@ -1,0 +1,64 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Threshold follower} -420 -560 0 0 0.4 0.4 {}
+T {Five-transistor OTA, PMOS input, 200 nA tail: fb is tied to out one level up,
+so that a bench can open the loop} -420 -520 0 0 0.25 0.25 {}
+T {tail: two PMOS units with cascodes, 100 nA each} -120 -520 0 0 0.2 0.2 {}
+T {24 um2 pair devices: offset under 1.5 mV rms} -120 -260 0 0 0.2 0.2 {}
+T {short NMOS load: its pole stays well above the output pole} -120 -70 0 0 0.2 0.2 {}
+T {0.55 pF MIM: dominant pole at the output, margin over 70 deg
+with the comparator gate load, and a stiff threshold against kickback} 360 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -440 0 0 {name=MT1 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 -470 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -20 -440 0 0 {name=l2 lab=pbias}
+C {devices/lab_pin.sym} 20 -440 0 1 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 20 -410 0 1 {name=l4 lab=t1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -340 0 0 {name=MC1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l5 lab=t1}
+C {devices/lab_pin.sym} -20 -340 0 0 {name=l6 lab=pcasc}
+C {devices/lab_pin.sym} 20 -340 0 1 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 20 -310 0 1 {name=l8 lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -440 0 0 {name=MT2 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 -470 0 1 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 180 -440 0 0 {name=l10 lab=pbias}
+C {devices/lab_pin.sym} 220 -440 0 1 {name=l11 lab=VDD}
+C {devices/lab_pin.sym} 220 -410 0 1 {name=l12 lab=t2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -340 0 0 {name=MC2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 -370 0 1 {name=l13 lab=t2}
+C {devices/lab_pin.sym} 180 -340 0 0 {name=l14 lab=pcasc}
+C {devices/lab_pin.sym} 220 -340 0 1 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 220 -310 0 1 {name=l16 lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=M1 l=4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l17 lab=tail}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l18 lab=in}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l19 lab=tail}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l20 lab=mirror}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=M2 l=4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 -230 0 1 {name=l21 lab=tail}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l22 lab=fb}
+C {devices/lab_pin.sym} 220 -200 0 1 {name=l23 lab=tail}
+C {devices/lab_pin.sym} 220 -170 0 1 {name=l24 lab=out}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -20 0 0 {name=MN1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=l25 lab=mirror}
+C {devices/lab_pin.sym} -20 -20 0 0 {name=l26 lab=mirror}
+C {devices/lab_pin.sym} 20 -20 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 20 10 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -20 0 0 {name=MN2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 -50 0 1 {name=l29 lab=out}
+C {devices/lab_pin.sym} 180 -20 0 0 {name=l30 lab=mirror}
+C {devices/lab_pin.sym} 220 -20 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 220 10 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 400 -120 0 0 {name=C1 model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -150 0 0 {name=l33 lab=out}
+C {devices/lab_pin.sym} 400 -90 0 0 {name=l34 lab=VSS}
+C {devices/iopin.sym} -380 -460 0 0 {name=p1 lab=in}
+C {devices/iopin.sym} -380 -430 0 0 {name=p7 lab=fb}
+C {devices/iopin.sym} -380 -400 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -380 -370 0 0 {name=p3 lab=pbias}
+C {devices/iopin.sym} -380 -340 0 0 {name=p4 lab=pcasc}
+C {devices/iopin.sym} -380 -310 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -380 -280 0 0 {name=p6 lab=VSS}
