@@ -129,9 +129,9 @@ def range_figures(folder, vdd, count_a=3, count_b=2):
     # skip the period that the switch cut
     b_start, b_stop, _ = whole_periods(b_rises, falls, count_b, first=2)
     period_b = (b_stop - b_start) / count_b
-    halves = half_periods(rises, falls, rises[FIRST_EDGE - 1])
+    halves = half_periods(rises, falls, max(START_BUDGET, rises[FIRST_EDGE - 1]))
     if not halves:
-        raise MeasureError("no half period after the third rising edge")
+        raise MeasureError("no half period after the start-up budget")
     shortest = min(length for length, _ in halves)
     return [fmt("freq_a_hz", 1 / period_a), fmt("freq_b_hz", 1 / period_b),
             fmt("ratio_ba", period_a / period_b), fmt("min_half_ratio", shortest / (period_a / 2)),
@@ -158,6 +158,19 @@ def drift(folder, vdd, count=3):
 SUPPLY_LEVELS = (2.7, 3.0, 3.3)
 
 
+def longest_run(time, mask):
+    """Start and end time of the longest stretch over which the mask holds."""
+    best, start = (None, None), None
+    for k, value in enumerate(np.append(mask, False)):
+        if value and start is None:
+            start = k
+        elif not value and start is not None:
+            if best[0] is None or time[k - 1] - time[start] > best[1] - best[0]:
+                best = (time[start], time[k - 1])
+            start = None
+    return best
+
+
 def supply(folder, vdd):
     """Frequency change over the supply levels, in each range, as %/V of the 3.0 V frequency."""
     time, wave = read_columns(os.path.join(folder, "supply.txt"), ["clk", "supply", "range"])
@@ -166,12 +179,9 @@ def supply(folder, vdd):
         freq = {}
         for level in SUPPLY_LEVELS:
             steady = (np.abs(wave["supply"] - level) < 0.005) & ((wave["range"] > level / 2) == high)
-            if not steady.any():
+            begin, end = longest_run(time, steady)
+            if begin is None:
                 raise MeasureError(f"no steady {level} V stretch in range {name.upper()}")
-            inside = time[steady]
-            begin, end = inside[0], inside[-1]
-            if np.count_nonzero(~steady[(time >= begin) & (time <= end)]):
-                raise MeasureError(f"the {level} V stretch in range {name.upper()} is broken")
             rises, falls = edges(time, wave["clk"], level)
             rises = rises[(rises > max(begin, START_BUDGET)) & (rises < end)]
             start, stop, _ = whole_periods(rises, falls, count, first=first)

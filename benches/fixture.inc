@@ -3,8 +3,9 @@
 .include ../spice/himosc.spice
 .param en_delay=2u
 
-* supply through 1 ohm from the deck's own vsupply, and VREF from a real source impedance
+* supply through 1 ohm into 1 nF of decoupling from the deck's own vsupply, and VREF from a real source impedance
 rsupply vdd_src VDD 1
+cdecouple VDD 0 1n
 vref vref_src 0 {vref}
 rref vref_src VREF 1k
 cref VREF 0 2p

@@ -19,8 +19,11 @@ let now = 110u
 * switch six times: range, phase (1 high, 0 low), share of the half period, dwell after
 let to_range = vector(6)
 let to_range[0] = 1
+let to_range[1] = 0
 let to_range[2] = 1
+let to_range[3] = 0
 let to_range[4] = 1
+let to_range[5] = 0
 let phase = vector(6)
 let phase[0] = 1
 let phase[1] = 1
