@@ -175,7 +175,7 @@ def supply(folder, vdd):
     """Frequency change over the supply levels, in each range, as %/V of the 3.0 V frequency."""
     time, wave = read_columns(os.path.join(folder, "supply.txt"), ["clk", "supply", "range"])
     lines, worst = [], None
-    for name, high, first, count in (("a", False, 3, 2), ("b", True, 1, 1)):
+    for name, high, first, count in (("a", False, 3, 2), ("b", True, 2, 1)):
         freq = {}
         for level in SUPPLY_LEVELS:
             steady = (np.abs(wave["supply"] - level) < 0.005) & ((wave["range"] > level / 2) == high)

@@ -3,51 +3,53 @@
 .include fixture.inc
 .param vdd=3.0 vref=1.2
 
-* battery rail: steps through 1 ohm into 1 uF, a 1 us time constant
-vsupply vdd_src 0 dc 3.0
+* battery rail from the corner's supply: steps through 1 ohm into 1 uF, a 1 us time constant
+.csparam vhalf={vdd/2}
+vsupply vdd_src 0 dc {vdd}
 csupply VDD 0 1u
 
 .save v(CLK) v(VDD) v(RANGE)
 .control
-* start at 3.0 V in range A, then 2.7 and 3.3 V, range B at 3.3, 3.0 and 2.7 V
+* range A from the corner's own supply through 2.7, 3.0 and 3.3 V, then range B at 3.3, 3.0 and 2.7 V
 stop when time = 110u
-tran 10n 1200u
-meas tran rise1 when v(CLK)=1.5 rise=1 td=50u
-meas tran rise3 when v(CLK)=1.5 rise=3 td=50u
+tran 10n 1400u
+meas tran rise1 when v(CLK)=vhalf rise=1 td=50u
+meas tran rise3 when v(CLK)=vhalf rise=3 td=50u
 let period_a = (rise3 - rise1) / 2
 let dwell_a = 5.5 * period_a + 6u
-let dwell_b = 4 * 3.3 * period_a + 6u
+let dwell_b = 4 * 4.5 * period_a + 6u
 let now = 110u
 
-alter vsupply dc = 2.7
-let now = now + dwell_a
-set stop_time = "$&now"
-stop when time = $stop_time
-resume
-
-alter vsupply dc = 3.3
-let now = now + dwell_a
-set stop_time = "$&now"
-stop when time = $stop_time
-resume
-
-alter vrange_ctl dc = 1
-let now = now + dwell_b
-set stop_time = "$&now"
-stop when time = $stop_time
-resume
-
-alter vsupply dc = 3.0
-let now = now + dwell_b
-set stop_time = "$&now"
-stop when time = $stop_time
-resume
-
-alter vsupply dc = 2.7
-let now = now + dwell_b
-set stop_time = "$&now"
-stop when time = $stop_time
-resume
+let step = 0
+while step < 6
+  if step = 0
+    alter vsupply dc = 2.7
+  end
+  if step = 1
+    alter vsupply dc = 3.0
+  end
+  if step = 2
+    alter vsupply dc = 3.3
+  end
+  if step = 3
+    alter vrange_ctl dc = 1
+  end
+  if step = 4
+    alter vsupply dc = 3.0
+  end
+  if step = 5
+    alter vsupply dc = 2.7
+  end
+  if step < 3
+    let now = now + dwell_a
+  else
+    let now = now + dwell_b
+  end
+  set stop_time = "$&now"
+  stop when time = $stop_time
+  resume
+  let step = step + 1
+end
 wrdata supply.txt v(CLK) v(VDD) v(RANGE)
 .endc
 .end

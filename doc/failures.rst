@@ -1,0 +1,67 @@
+Design failures
+===============
+
+Each failure met while building the circuit, with its cause and fix. Figures name the bench and
+corner that gave them, and come from the schematic.
+
+The capacitor's knee cannot match the current's slope
+-----------------------------------------------------
+
+The plan sets the capacitor's temperature slope at typical slightly under the charge current's,
+about 3050 ppm/K against 3160. The C-V bench (``tcap_cv``) gives 2596 ppm/C at tt over the
+0.4 to 0.7 V window, 3087 at ss_cold and 1984 at ff_hot. The kit's sg13_hv NMOS knee is broad
+(about 0.2 V from depletion to inversion) and moves only about -0.76 mV/C, so no window that keeps
+the knee inside its edges gives the slope the plan assumed. A narrower window raises the slope
+but puts the knee against V_TH at ss and cold (0.056 V margin already) and below V_TL at ff and
+hot. A PMOS capacitor part was measured as well (445 ppm/C, knee at 0.86 V) and left out, because
+it only lowers the slope.
+
+Cause: the plan's slope came from a hand model of the knee. Fix: not made in this cut. The window
+was set for the largest slope the headroom allows, and the drift bench measures the result at
+every corner. The plan's own next step, a CTAT share of the charge current, is the fix, and is an
+architecture change that needs its own review first. This is attempt 1 at the drift row.
+
+EN and an internal net were one node
+------------------------------------
+
+``himosc_ctrl`` named its buffered enable ``en`` while its input port is ``EN``. SPICE ignores
+case, so the second input inverter drove the EN pin itself. At typical and 27 C the 10 kohm bench
+source won and the circuit ran; at -20 C (``drift``, tt) the inverter won, stop never fell, and
+CLK stayed low.
+
+Cause: names that differ only in case. Fix: the net is now ``enable``, and every leaf netlist
+was checked for names that differ only in case.
+
+Start-up kick overdrives the reference
+--------------------------------------
+
+The bias start-up branch pulls the core gate, pcasc and pbias low until the core's NMOS gate
+rises. With 0.5 um wide kick devices, pbias fell to 1.38 V at tt (a unit current of several
+microamps), so the first CLK periods after EN ran up to four times fast, and three of 30
+mismatch samples of ``freq_a`` stopped with "timestep too small" inside that overshoot.
+
+Cause: kick devices far stronger than the loop needs. Fix: kick devices of 0.15 um by 10 um.
+``bias_start`` still meets its rows (tt 26.0 us, ss_cold 27.3 us, ff_hot 24.2 us). Removing the
+pbias kick altogether was tried first: it cleaned the start but slowed the 10 us ramp case at
+ss_cold to 44 us, over the 40 us row. The first CLK periods after EN are still short while the
+reference settles (its time constant is about 5 us), so periods are measured from the first
+rising edge past the 50 us start-up budget.
+
+Steady-state runs stopped with "timestep too small"
+---------------------------------------------------
+
+With ``method=gear reltol=1e-4`` alone, two to three of 30 mismatch samples of ``freq_a`` stopped
+with "timestep too small" where the upper comparator's output falls after the overshoot at V_TH.
+Lowering gmin or adding supply decoupling moved the failure to other samples. Setting
+``trtol=1``, which makes the truncation-error control stricter, ran all 30 samples of ``freq_a``
+at tt. The 1 nF supply decoupling in the whole-circuit fixture was kept, because a real supply has
+it.
+
+Range switching and the first periods
+-------------------------------------
+
+The first range bench counted the start-up periods, and its shortest half period (0.28 of the
+range A half period) came from the start-up, not from a RANGE switch. The figure now counts half
+periods after the start-up budget, and gives 0.956 at tt. A separate fault in the deck built the
+switching plan from ``vector(6)``, which ngspice fills with 0 to 5, not zeros, so one switch went
+the wrong way. Every element is now set.
