@@ -36,7 +36,9 @@ The subcircuit is `himosc VREF EN RANGE CLK VDD VSS` in `spice/himosc.spice`.
 ## Results
 
 Every figure below is from the schematic (leaf netlists with estimated wire loads), from one run of
-`signoff run signoff/himosc.toml`. The bench and the corner are named in each row. The corners are
+`signoff run signoff/himosc.toml`, except the supply row, which comes from
+`signoff sim signoff/himosc.toml supply --corner C --samples 0` at each corner after the supply
+bench was last changed. The bench and the corner are named in each row. The corners are
 tt (3.0 V, 27 C), ss_cold (ss, res and cap wcs, 2.7 V, -20 C) and ff_hot (ff, res and cap bcs,
 3.3 V, 85 C).
 
@@ -47,11 +49,11 @@ tt (3.0 V, 27 C), ss_cold (ss, res and cap wcs, 2.7 V, -20 C) and ff_hot (ff, re
 | Range B at 3.0 V, 27 C | within 20% of typical | 24.90 kHz | 26.04 kHz (+4.6%) | 24.06 kHz (-3.4%) | range | met |
 | Range B over range A | 0.2425 to 0.2575 | 0.2477 | 0.2467 | 0.2486 | range | met |
 | Temperature drift, box, range A | 500 ppm/C | 357 | 95 | 875 | drift | missed at ff_hot |
-| Supply sensitivity, worse range | 1 %/V | 0.81 | see below | see below | supply | being run |
+| Supply sensitivity, worse range | 1 %/V | 0.81 | 1.08 | 0.63 | supply | missed at ss_cold |
 | Mismatch, sigma over mean | 3% | 2.07% (30 samples) | | | freq_a | met |
 | Supply current, range A | 8 uA | 2.53 uA | 1.92 uA | 3.35 uA | freq_a | met |
 | Start-up after a 10 us ramp, worse range | 200 us | 81.6 us | 77.0 us | 84.1 us | startup | met |
-| Reference start-up, worst of three cases | 40 us | 26.0 us | 27.0 us | 24.8 us | bias_start | met |
+| Reference start-up, worst of three cases | 40 us | 25.7 us | 27.0 us | 24.8 us | bias_start | met |
 | Follower phase margin, upper / lower | 60 deg | 85.7 / 85.6 | 85.7 / 85.6 | 85.8 / 85.5 | follower_ac | met |
 | Shortest half period over range A half period | 0.9 | 0.956 | 0.953 | 0.865 | range | missed at ff_hot |
 | Duty cycle (stretch) | 48.5 to 51.5% | 52.2% | 52.6% | 52.0% | freq_a | missed |
