@@ -58,7 +58,11 @@ another. The whole spec check took 985 s of wall time.
      - 4
      - 2.7 us of the latch alone
 
-The supply bench was changed after that run. Run alone with ``signoff sim``, it took about 4
+The first whole-circuit run, freq_a at tt alone, took 51 s of wall time on a quiet machine. The
+whole of ``.ci/run`` in a fresh clone with an empty HOME took 1101 s on 8 cores, of which the spec
+check took 1083 s.
+
+The supply bench was changed after the run in the table. Run alone with ``signoff sim``, it took about 4
 minutes at tt and ff_hot and 14 minutes at ss_cold, where it holds range B for the longest. A whole-circuit point costs
 about 4 ms, twice the plan's estimate. The mismatch samples run as separate jobs, so the 30
 samples take about 4 minutes of wall time on 8 cores. On a 2-core machine the spec check takes
