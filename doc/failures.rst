@@ -65,3 +65,27 @@ range A half period) came from the start-up, not from a RANGE switch. The figure
 periods after the start-up budget, and gives 0.956 at tt. A separate fault in the deck built the
 switching plan from ``vector(6)``, which ngspice fills with 0 to 5, not zeros, so one switch went
 the wrong way. Every element is now set.
+
+Supply sensitivity at ss_cold
+-----------------------------
+
+``supply`` gives 1.08 %/V at ss_cold in both ranges (0.81 at tt, 0.63 at ff_hot), against 1 %/V.
+Both ranges move alike, so the charge current carries most of it. The reference alone moves about
+0.3 %/V at ss_cold in a scratch run of the bias block, against 0.2 in the budget. Not fixed in this
+cut (attempt 1). The next step is more output impedance in the reference's mirrors and in the
+pbias diode branch.
+
+The first range B period after a switch
+---------------------------------------
+
+At ff_hot the first range B period after RANGE rises is 0.5% longer than the next ones
+(``supply``, ff_hot), so a one-period figure right after the switch read 1.44 %/V. The supply
+bench now skips that period, as the range bench already did. The slow settling itself stays in
+the circuit and is part of the open min_half_ratio item.
+
+Short half period after a switch to range A at ff_hot
+-----------------------------------------------------
+
+``range`` at ff_hot gives a shortest half period of 0.865 of the range A half period, against
+0.9. It is the low phase right after a switch from range B to range A late in a high phase. The
+cause was not found in this cut.
