@@ -29,8 +29,8 @@ case, so the second input inverter drove the EN pin itself. At typical and 27 C 
 source won and the circuit ran; at -20 C (``drift``, tt) the inverter won, stop never fell, and
 CLK stayed low.
 
-Cause: names that differ only in case. Fix: the net is now ``enable``, and every leaf netlist
-was checked for names that differ only in case.
+Cause: names that differ only in case. Fix: the net is now ``enable``, and a unit test
+(``tests/test_netlists.py``) fails on any leaf netlist with names that differ only in case.
 
 Start-up kick overdrives the reference
 --------------------------------------
@@ -40,7 +40,8 @@ rises. With 0.5 um wide kick devices, pbias fell to 1.38 V at tt (a unit current
 microamps), so the first CLK periods after EN ran up to four times fast, and three of 30
 mismatch samples of ``freq_a`` stopped with "timestep too small" inside that overshoot.
 
-Cause: kick devices far stronger than the loop needs. Fix: kick devices of 0.15 um by 10 um.
+Cause: kick devices far stronger than the loop needs. Fix: kick devices of 0.15 um by 10 um,
+after which pbias dips to 1.49 V (``freq_a``, tt, with vcap and the thresholds saved).
 ``bias_start`` still meets its rows (tt 26.0 us, ss_cold 27.3 us, ff_hot 24.2 us). Removing the
 pbias kick altogether was tried first: it cleaned the start but slowed the 10 us ramp case at
 ss_cold to 44 us, over the 40 us row. The first CLK periods after EN are still short while the

@@ -163,3 +163,12 @@ def test_main_reports_error(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "3.0")
     assert clock.main(["clock.py", "freq_a"]) == 1
     assert capsys.readouterr().out.startswith("Error:")
+
+
+# supply: a level crossed during a ramp does not break the longest steady stretch
+def test_longest_run_skips_a_brief_pass():
+    time = np.arange(10.0)
+    mask = np.array([1, 1, 1, 0, 0, 1, 0, 0, 0, 0], dtype=bool)
+    assert clock.longest_run(time, mask) == (0.0, 2.0)
+    assert clock.longest_run(time, mask[::-1]) == (7.0, 9.0)
+    assert clock.longest_run(time, np.zeros(10, dtype=bool)) == (None, None)
