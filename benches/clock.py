@@ -138,6 +138,22 @@ def range_figures(folder, vdd, count_a=3, count_b=2):
             fmt("switches", len(spans) - 1)]
 
 
+def ratio(folder, vdd, count_a=3, count_b=2):
+    """Range B over range A frequency from one run with a single switch to range B."""
+    time, wave = read_columns(os.path.join(folder, "ratio.txt"), ["clk", "range"])
+    rises, falls = edges(time, wave["clk"], vdd)
+    spans = split_by_level(time, wave["range"], vdd)
+    if len(spans) != 2 or spans[0][2] or not spans[1][2]:
+        raise MeasureError("RANGE must start low and rise once")
+    a_start, a_stop, _ = settled_periods(rises[rises < spans[1][0]], falls, count_a)
+    period_a = (a_stop - a_start) / count_a
+
+    # skip the period that the switch cut
+    b_start, b_stop, _ = whole_periods(rises[rises > spans[1][0]], falls, count_b, first=2)
+    period_b = (b_stop - b_start) / count_b
+    return [fmt("freq_a_hz", 1 / period_a), fmt("freq_b_hz", 1 / period_b), fmt("ratio_ba", period_a / period_b)]
+
+
 DRIFT_TEMPERATURES = (-20, 5, 27, 55, 85)
 
 
@@ -217,7 +233,8 @@ def startup(folder, vdd, tolerance=0.05):
     return lines + [fmt("osc_us", 1e6 * worst)]
 
 
-BENCHES = {"freq_a": freq_a, "range": range_figures, "drift": drift, "supply": supply, "startup": startup}
+BENCHES = {"freq_a": freq_a, "range": range_figures, "drift": drift, "supply": supply, "startup": startup,
+           "ratio": ratio}
 
 
 def main(argv):

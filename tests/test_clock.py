@@ -172,3 +172,36 @@ def test_longest_run_skips_a_brief_pass():
     assert clock.longest_run(time, mask) == (0.0, 2.0)
     assert clock.longest_run(time, mask[::-1]) == (7.0, 9.0)
     assert clock.longest_run(time, np.zeros(10, dtype=bool)) == (None, None)
+
+
+# ratio: one switch from range A to range B
+def ratio_case(tmp_path, period_a, period_b, switch=110e-6, first_low=True):
+    time = grid(290e-6, 2e-9)
+    clk = np.where(time < switch, square(time, period_a, 0.5, 5e-6),
+                   square(time, period_b, 0.5, switch + 3e-6))
+    control = np.where(time < switch, 0.0, VDD) if first_low else np.where(time < switch, VDD, 0.0)
+    write(tmp_path / "ratio.txt", time, clk, control)
+    return dict(line.split(" = ") for line in clock.ratio(str(tmp_path), VDD))
+
+
+@pytest.mark.parametrize("period_b", [40e-6, 20e-6])
+def test_ratio_known(tmp_path, period_b):
+    values = ratio_case(tmp_path, 10e-6, period_b)
+    assert float(values["freq_a_hz"]) == pytest.approx(100e3, rel=1e-3)
+    assert float(values["ratio_ba"]) == pytest.approx(10e-6 / period_b, rel=1e-3)
+
+
+def test_ratio_needs_range_a_first(tmp_path):
+    with pytest.raises(clock.MeasureError, match="RANGE must start low"):
+        ratio_case(tmp_path, 10e-6, 40e-6, first_low=False)
+
+
+def test_ratio_too_few_range_b_periods(tmp_path):
+    with pytest.raises(clock.MeasureError, match="rising CLK edges"):
+        ratio_case(tmp_path, 10e-6, 80e-6)
+
+
+def test_ratio_garbled(tmp_path):
+    shutil.copy(os.path.join(CASES, "garbled_wrdata.txt"), tmp_path / "ratio.txt")
+    with pytest.raises(clock.MeasureError):
+        clock.ratio(str(tmp_path), VDD)
