@@ -1,66 +1,104 @@
 tcap cv
 .include ../build/netlist/himosc_tcap.spice
 
-* slow ramp through a small series resistor
-vramp drive 0 pwl(0 0 150u 1.5)
-rsense drive vcap 1k
+* ramp every capacitor at 10 kV/s from 0 to 1 V
+vwhole vcap 0 pwl(0 0 100u 1)
+vnmos vn 0 pwl(0 0 100u 1)
+vpmos vp 0 pwl(0 0 100u 1)
+vjunction vj 0 pwl(0 0 100u 1)
 xdut vcap 0 himosc_tcap
+
+* copy the cell's parts as drawn; their sum must match the cell
+xmn1 0 vn 0 0 sg13_hv_nmos w=10u l=10u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmp1 vp 0 vp vp sg13_hv_pmos w=10u l=10u ng=1 m=21 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+cw1 vp 0 0.24p
+
+* place the kit's deep n-well outer junction over the drawn well, the basis of the cell's estimate
+xjunction vj vj 0 isolbox l=80u w=37u
+
+* hold a cell and the well junction at V_TH for their leakage
+vhold vleak 0 dc 0.75
+xleak vleak 0 himosc_tcap
+xleak_junction vleak vleak 0 isolbox l=80u w=37u
 
 .control
 set num_threads=1
-save v(drive) v(vcap)
+save i(vwhole) i(vnmos) i(vpmos) i(vjunction) i(vhold)
 
-let ceffs = vector(5)
-let knees = vector(5)
+let vtl = 0.4
+let vth = 0.75
+let ramp = 1e4
+let whole = vector(5)
+let nmos = vector(5)
+let pmos = vector(5)
+let junction = vector(5)
 let failed = 0
 let index = 0
-let ceff_now = 0
 
 foreach celsius -20 5 27 55 85
   option temp=$celsius
-  tran 0.1u 150u 0 0.1u
+  tran 0.1u 100u 0 0.1u
 
-  * derive local capacitance from the sense current
-  let isense = (v(drive) - v(vcap))/1k
-  let clocal = isense/deriv(v(vcap))
-
-  * integrate the charge across the window
-  let tlow = -1
-  let thigh = -1
-  let qwin = 0
-  meas tran tlow when v(vcap)=0.4 rise=1
-  meas tran thigh when v(vcap)=0.7 rise=1
-  meas tran qwin integ isense from=tlow to=thigh
-
-  * find the knee half way from depletion to inversion
-  let cdep = -1
-  let cinv = -1
-  let knee = -1
-  meas tran cdep find clocal when v(vcap)=0.2 rise=1
-  meas tran cinv find clocal when v(vcap)=1.4 rise=1
-  let chalf = (cdep + cinv)/2
-  meas tran knee find v(vcap) when clocal=chalf rise=1
-
-  if (tlow < 0) | (thigh < 0) | (cdep < 0) | (cinv < 0) | (knee < 0)
+  * integrate the charge that each ramp moves across the window
+  let tlow = vtl/ramp
+  let thigh = vth/ramp
+  let qwhole = 0
+  let qnmos = 0
+  let qpmos = 0
+  let qjunction = 0
+  meas tran qwhole integ i(vwhole) from=$&tlow to=$&thigh
+  meas tran qnmos integ i(vnmos) from=$&tlow to=$&thigh
+  meas tran qpmos integ i(vpmos) from=$&tlow to=$&thigh
+  meas tran qjunction integ i(vjunction) from=$&tlow to=$&thigh
+  if (qwhole >= 0) | (qnmos >= 0) | (qpmos >= 0) | (qjunction >= 0)
     let failed = failed + 1
   end
-  let ceffs[index] = qwin/0.3
-  let knees[index] = knee
-  let ceff_now = qwin/0.3*1e12
-  echo tcap_cv: $celsius C, Ceff $&ceff_now pF, knee $&knee V
+  let whole[index] = -qwhole/(vth - vtl)
+  let nmos[index] = -qnmos/(vth - vtl)
+  let pmos[index] = -qpmos/(vth - vtl)
+  let junction[index] = -qjunction/(vth - vtl)
+
+  * check that the copied parts still add up to the cell
+  let parts_error = abs(nmos[index] + pmos[index] - whole[index])/whole[index]
+  if parts_error > 0.002
+    echo tcap_cv: the parts differ from the cell by $&parts_error at $celsius C
+    let failed = failed + 1
+  end
+  let whole_pf = whole[index]*1e12
+  let nmos_pf = nmos[index]*1e12
+  let pmos_pf = pmos[index]*1e12
+  echo tcap_cv: $celsius C, Ceff $&whole_pf pF (NMOS $&nmos_pf, PMOS $&pmos_pf)
   let index = index + 1
 end
 
-* take the box slope of Ceff over 105 C
-let ceff_pf = ceffs[2]*1e12
-let slope_ppm_per_c = (vecmax(ceffs) - vecmin(ceffs))/(mean(ceffs)*105)*1e6
-let knee_v = knees[2]
-let margin_tl_v = vecmin(knees) - 0.4
-let margin_th_v = 0.7 - vecmax(knees)
+* take the leakage at 85 C and the upper threshold
+option temp=85
+op
+let leak_na = -i(vhold)*1e9
+
 if failed > 0
-  echo tcap_cv: $&failed temperatures with a failed measure
+  echo tcap_cv: $&failed failed measures
   quit 1
 end
-print ceff_pf slope_ppm_per_c knee_v margin_tl_v margin_th_v
+
+* take box slopes over 105 C and each half, against 27 C
+let ceff_pf = whole[2]*1e12
+let slope_ppm_per_c = (vecmax(whole) - vecmin(whole))/(whole[2]*105)*1e6
+let slope_cold_ppm_per_c = (whole[2] - whole[0])/(whole[2]*47)*1e6
+let slope_hot_ppm_per_c = (whole[4] - whole[2])/(whole[2]*58)*1e6
+let nmos_ceff_pf = nmos[2]*1e12
+let nmos_slope_ppm_per_c = (vecmax(nmos) - vecmin(nmos))/(nmos[2]*105)*1e6
+let nmos_slope_cold_ppm_per_c = (nmos[2] - nmos[0])/(nmos[2]*47)*1e6
+let nmos_slope_hot_ppm_per_c = (nmos[4] - nmos[2])/(nmos[2]*58)*1e6
+let pmos_ceff_pf = pmos[2]*1e12
+let pmos_slope_ppm_per_c = (vecmax(pmos) - vecmin(pmos))/(pmos[2]*105)*1e6
+let pmos_slope_cold_ppm_per_c = (pmos[2] - pmos[0])/(pmos[2]*47)*1e6
+let pmos_slope_hot_ppm_per_c = (pmos[4] - pmos[2])/(pmos[2]*58)*1e6
+let junction_ceff_pf = junction[2]*1e12
+let junction_slope_ppm_per_c = (vecmax(junction) - vecmin(junction))/(junction[2]*105)*1e6
+print ceff_pf slope_ppm_per_c slope_cold_ppm_per_c slope_hot_ppm_per_c
+print nmos_ceff_pf nmos_slope_ppm_per_c nmos_slope_cold_ppm_per_c nmos_slope_hot_ppm_per_c
+print pmos_ceff_pf pmos_slope_ppm_per_c pmos_slope_cold_ppm_per_c pmos_slope_hot_ppm_per_c
+print junction_ceff_pf junction_slope_ppm_per_c leak_na
 .endc
 .end

@@ -4,17 +4,36 @@ K {}
 V {}
 S {}
 E {}
-T {Timing capacitor} -260 -360 0 0 0.4 0.4 {}
-T {Long-gate NMOS gate capacitance on vcap, every plate on VSS} -260 -320 0 0 0.25 0.25 {}
-T {24 x 10/10 um: 2400 um2 for 6.0 pF over 0.4 to 0.7 V, which sets
-100 kHz at typical with the comparator delays.
-Long gates keep the threshold spread small, so the knee stays
-inside the window at every corner. The knee gives a Ceff that
-rises with temperature against the PTAT charge current} 120 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MN1 l=10u w=10u ng=1 m=24 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l1 lab=vcap}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l2 lab=VSS}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l4 lab=VSS}
-C {devices/iopin.sym} -220 -260 0 0 {name=p1 lab=vcap}
-C {devices/iopin.sym} -220 -230 0 0 {name=p2 lab=VSS}
+T {Timing capacitor} -260 -420 0 0 0.4 0.4 {}
+T {Long-gate PMOS and NMOS gate capacitance on vcap, both referred to VSS} -260 -380 0 0 0.25 0.25 {}
+T {PMOS in inversion mode: gate on VSS, source, drain and
+n-well on vcap. 21 x 10/10 um, knee near 0.66 V at 27 C,
+moving about -1.1 mV/K. Over the 0.40 to 0.75 V window
+its knee stays inside at ss and -20 C, and the mix gives
+5.2 pF at typical, which sets 100 kHz with the delays} 60 -320 0 0 0.25 0.25 {}
+T {NMOS: gate on vcap, every other plate on VSS.
+1 x 10/10 um, knee near 0.56 V at 27 C. Its small share
+raises the slope at ff and lowers it at ss, which evens
+the predicted drift over the corners} 60 -160 0 0 0.25 0.25 {}
+T {ESTIMATE: n-well of MP1 to substrate, a fixed 0.24 pF.
+Neither the MOS models nor the extraction contain it. The
+kit's deep n-well outer junction (ddnwpsub in isolbox)
+stands in: 0.24 pF over the window at 27 C for a well of
+80 x 37 um around 3 rows of 7 devices (tcap_cv prints it).
+The isolbox itself is not placed, because its junction
+stops the whole-circuit operating point at tt and 85 C} 60 0 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP1 l=10u w=10u ng=1 m=21 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -20 -260 0 0 {name=l1 lab=VSS}
+C {devices/lab_pin.sym} 20 -290 0 1 {name=l2 lab=vcap}
+C {devices/lab_pin.sym} 20 -260 0 1 {name=l3 lab=vcap}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l4 lab=vcap}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MN1 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l5 lab=vcap}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l8 lab=VSS}
+C {devices/capa.sym} 0 80 0 0 {name=CW1 m=1 value=0.24p footprint=1206 device="well junction estimate"}
+C {devices/lab_pin.sym} 0 50 0 0 {name=l9 lab=vcap}
+C {devices/lab_pin.sym} 0 110 0 0 {name=l10 lab=VSS}
+C {devices/iopin.sym} -220 -320 0 0 {name=p1 lab=vcap}
+C {devices/iopin.sym} -220 -290 0 0 {name=p2 lab=VSS}
