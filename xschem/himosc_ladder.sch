@@ -10,8 +10,8 @@ T {230.5 um long, 1 um wide: 60 kohm each, so VREF
 carries 0.83 uA and stays under 1 uA at res bcs, -20 C.
 Units of 230 um2 keep the tap ratios to about 0.15%.
 The window is 0.40 to 0.75 V: VTL stays at 0.40 V for the
-sink headroom, and VTH at 0.75 V puts the PMOS capacitor
-knee inside the window at ss and -20 C} 140 -420 0 0 0.25 0.25 {}
+sink headroom. VTH at 0.75 V keeps the PMOS capacitor
+knee within the window up to its edge at ss and -20 C} 140 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 100 -400 0 0 {name=R1 w=1u l=230.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 100 -320 0 0 {name=R2 w=1u l=230.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 100 -240 0 0 {name=R3 w=1u l=230.5u model=rppd body=VSS spiceprefix=X b=0 m=1}

@@ -7,10 +7,11 @@ E {}
 T {Timing capacitor} -260 -420 0 0 0.4 0.4 {}
 T {Long-gate PMOS and NMOS gate capacitance on vcap, both referred to VSS} -260 -380 0 0 0.25 0.25 {}
 T {PMOS in inversion mode: gate on VSS, source, drain and
-n-well on vcap. 21 x 10/10 um, knee near 0.66 V at 27 C,
-moving about -1.1 mV/K. Over the 0.40 to 0.75 V window
-its knee stays inside at ss and -20 C, and the mix gives
-5.2 pF at typical, which sets 100 kHz with the delays} 60 -320 0 0 0.25 0.25 {}
+n-well on vcap. 21 x 10/10 um, knee near 0.67 V at 27 C,
+moving about -1.1 mV/K. Over the 0.40 to 0.75 V window the
+knee stays inside except at ss and -20 C, where it reaches
+0.77 V. The mix gives 5.2 pF at typical, which sets 100 kHz
+with the comparator delays} 60 -320 0 0 0.25 0.25 {}
 T {NMOS: gate on vcap, every other plate on VSS.
 1 x 10/10 um, knee near 0.56 V at 27 C. Its small share
 raises the slope at ff and lowers it at ss, which evens
