@@ -3,15 +3,21 @@
 LEAVES := himosc_ctrl himosc_bias himosc_ladder himosc_follower \
           himosc_comparator himosc_charge himosc_tcap himosc_latch
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+DRAWN := himosc_tcap
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --preinit 'set top_is_subckt 1; set undo_type memory'
 export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists freq test check clean
+.PHONY: all netlists layouts rules freq test check clean
 
-all: netlists freq
+all: netlists layouts freq
 
 netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
 
 # netlist one leaf; xschem needs a .xschem folder in HOME
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -19,6 +25,20 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@rm -f $@
 	cd xschem && $(XSCHEM) -o ../build/netlist -N $*.spice $*.sch >/dev/null 2>&1
 	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no netlist for $*"; rm -f $@; exit 1; }
+
+# draw one cell with its Magic script, in an empty folder so that no old .mag is loaded
+build/gds/%.gds: layout/%.tcl
+	@rm -rf build/gds/$*.magic $@
+	@mkdir -p build/gds/$*.magic
+	cd build/gds/$*.magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl >magic.log 2>&1
+	@test -s build/gds/$*.magic/$*.gds || { echo "Magic wrote no GDS for $* (build/gds/$*.magic/magic.log)"; exit 1; }
+	mv build/gds/$*.magic/$*.gds $@
+
+# own checks of LU.b and the wide-metal spacing rules
+rules: $(LAYOUTS)
+	@for gds in $(LAYOUTS); do \
+	  python3 layout/rules.py latchup $$gds && python3 layout/rules.py wide-spacing $$gds || exit 1; \
+	done
 
 # range A frequency at typical
 freq: netlists
@@ -29,7 +49,7 @@ test:
 	python3 -m pytest -q tests
 
 # every configuration, whole
-check: netlists test
+check: netlists layouts test rules
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

@@ -1,5 +1,6 @@
 tcap cv
 .include ../build/netlist/himosc_tcap.spice
+.include ../spice/himosc_well.spice
 
 * ramp every capacitor at 10 kV/s from 0 to 1 V
 vwhole vcap 0 pwl(0 0 100u 1)
@@ -7,19 +8,20 @@ vnmos vn 0 pwl(0 0 100u 1)
 vpmos vp 0 pwl(0 0 100u 1)
 vjunction vj 0 pwl(0 0 100u 1)
 xdut vcap 0 himosc_tcap
+xwell vcap 0 himosc_well
 
-* copy the cell's parts as drawn; their sum must match the cell
+* copy the parts as drawn, with the well estimate; their sum must match the cell and its well
 xmn1 0 vn 0 0 sg13_hv_nmos w=10u l=10u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmp1 vp 0 vp vp sg13_hv_pmos w=10u l=10u ng=1 m=21 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-cw1 vp 0 0.24p
+xwell_part vp 0 himosc_well
 
 * place the kit's deep n-well outer junction over the drawn well, the basis of the cell's estimate
-xjunction vj vj 0 isolbox l=80u w=37u
+xjunction vj vj 0 isolbox l=78.36u w=35.74u
 
 * hold a cell and the well junction at V_TH for their leakage
 vhold vleak 0 dc 0.75
 xleak vleak 0 himosc_tcap
-xleak_junction vleak vleak 0 isolbox l=80u w=37u
+xleak_junction vleak vleak 0 isolbox l=78.36u w=35.74u
 
 .control
 set num_threads=1
@@ -58,9 +60,10 @@ foreach celsius -20 5 27 55 85
   let pmos[index] = -qpmos/(vth - vtl)
   let junction[index] = -qjunction/(vth - vtl)
 
-  * check that the copied parts still add up to the cell
-  let parts_error = abs(nmos[index] + pmos[index] - whole[index])/whole[index]
-  if parts_error > 0.002
+  * check that the copied parts still add up to the cell. The drawn cell carries its extracted
+  * wiring as well, about 5% of Ceff, so the parts must fall short of it by less than 8%.
+  let parts_error = (whole[index] - nmos[index] - pmos[index])/whole[index]
+  if (parts_error < -0.002) | (parts_error > 0.08)
     echo tcap_cv: the parts differ from the cell by $&parts_error at $celsius C
     let failed = failed + 1
   end
@@ -94,11 +97,12 @@ let pmos_ceff_pf = pmos[2]*1e12
 let pmos_slope_ppm_per_c = (vecmax(pmos) - vecmin(pmos))/(pmos[2]*105)*1e6
 let pmos_slope_cold_ppm_per_c = (pmos[2] - pmos[0])/(pmos[2]*47)*1e6
 let pmos_slope_hot_ppm_per_c = (pmos[4] - pmos[2])/(pmos[2]*58)*1e6
+let wiring_pf = (whole[2] - nmos[2] - pmos[2])*1e12
 let junction_ceff_pf = junction[2]*1e12
 let junction_slope_ppm_per_c = (vecmax(junction) - vecmin(junction))/(junction[2]*105)*1e6
 print ceff_pf slope_ppm_per_c slope_cold_ppm_per_c slope_hot_ppm_per_c
 print nmos_ceff_pf nmos_slope_ppm_per_c nmos_slope_cold_ppm_per_c nmos_slope_hot_ppm_per_c
 print pmos_ceff_pf pmos_slope_ppm_per_c pmos_slope_cold_ppm_per_c pmos_slope_hot_ppm_per_c
-print junction_ceff_pf junction_slope_ppm_per_c leak_na
+print wiring_pf junction_ceff_pf junction_slope_ppm_per_c leak_na
 .endc
 .end

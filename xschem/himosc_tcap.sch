@@ -16,13 +16,10 @@ T {NMOS: gate on vcap, every other plate on VSS.
 1 x 10/10 um, knee near 0.56 V at 27 C. Its small share
 raises the slope at ff and lowers it at ss, which evens
 the predicted drift over the corners} 60 -160 0 0 0.25 0.25 {}
-T {ESTIMATE: n-well of MP1 to substrate, a fixed 0.24 pF.
-Neither the MOS models nor the extraction contain it. The
-kit's deep n-well outer junction (ddnwpsub in isolbox)
-stands in: 0.24 pF over the window at 27 C for a well of
-80 x 37 um around 3 rows of 7 devices (tcap_cv prints it).
-The isolbox itself is not placed, because its junction
-stops the whole-circuit operating point at tt and 85 C} 60 0 0 0 0.25 0.25 {}
+T {The n-well of MP1 adds its junction to the substrate, which
+neither the MOS models nor the extraction contain. It is an
+estimate, himosc_well, placed beside this cell by himosc_core,
+so that this cell stays equal to its layout for LVS} 60 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP1 l=10u w=10u ng=1 m=21 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -20 -260 0 0 {name=l1 lab=VSS}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l2 lab=vcap}
@@ -33,8 +30,5 @@ C {devices/lab_pin.sym} -20 -100 0 0 {name=l5 lab=vcap}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l8 lab=VSS}
-C {devices/capa.sym} 0 80 0 0 {name=CW1 m=1 value=0.24p footprint=1206 device="well junction estimate"}
-C {devices/lab_pin.sym} 0 50 0 0 {name=l9 lab=vcap}
-C {devices/lab_pin.sym} 0 110 0 0 {name=l10 lab=VSS}
 C {devices/iopin.sym} -220 -320 0 0 {name=p1 lab=vcap}
 C {devices/iopin.sym} -220 -290 0 0 {name=p2 lab=VSS}
