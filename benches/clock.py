@@ -84,6 +84,14 @@ def half_periods(rises, falls, after):
     return [(b[0] - a[0], a[1]) for a, b in zip(marks, marks[1:])]
 
 
+def peak_to_peak(time, value, start, stop):
+    """Peak-to-peak swing of a sampled signal over a window, ends interpolated."""
+    inside = value[(time > start) & (time < stop)]
+    ends = np.interp([start, stop], time, value)
+    points = np.concatenate((ends, inside))
+    return points.max() - points.min()
+
+
 def fmt(name, value):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not a number")
@@ -97,14 +105,22 @@ def settled_periods(rises, falls, count):
     return whole_periods(rises, falls, count, first=1, after=max(START_BUDGET, rises[FIRST_EDGE - 2]))
 
 
+RIPPLE_NODES = ("pbias", "nbias", "vth", "vtl")
+
+
 def freq_a(folder, vdd, count=4):
-    """freq_hz, duty_pct, idd_ua and iref_ua over whole range A periods."""
-    time, wave = read_columns(os.path.join(folder, "freq_a.txt"), ["clk", "idd", "iref"])
+    """Frequency, duty, currents and bias line ripple over whole range A periods."""
+    time, wave = read_columns(os.path.join(folder, "freq_a.txt"), ["clk", "idd", "iref", *RIPPLE_NODES])
     rises, falls = edges(time, wave["clk"], vdd)
     start, stop, duty = settled_periods(rises, falls, count)
-    return [fmt("freq_hz", count / (stop - start)), fmt("duty_pct", 100 * duty),
-            fmt("idd_ua", -1e6 * average(time, wave["idd"], start, stop)),
-            fmt("iref_ua", -1e6 * average(time, wave["iref"], start, stop))]
+    lines = [fmt("freq_hz", count / (stop - start)), fmt("duty_pct", 100 * duty),
+             fmt("idd_ua", -1e6 * average(time, wave["idd"], start, stop)),
+             fmt("iref_ua", -1e6 * average(time, wave["iref"], start, stop))]
+
+    # ripple in mV, and the worse of the two mirror lines
+    ripple = {node: 1e3 * peak_to_peak(time, wave[node], start, stop) for node in RIPPLE_NODES}
+    lines += [fmt(f"ripple_{node}_mv", ripple[node]) for node in RIPPLE_NODES]
+    return lines + [fmt("ripple_bias_mv", max(ripple["pbias"], ripple["nbias"]))]
 
 
 def split_by_level(time, control, vdd):

@@ -33,13 +33,21 @@ def grid(stop, step=1e-9):
     return np.arange(0, stop, step)
 
 
+def write_freq_a(path, time, clk, idd=None, iref=None, lines=None):
+    """A freq_a table: the clock, both currents and the four ripple nodes."""
+    zero = np.zeros_like(time)
+    lines = lines or {}
+    nodes = [lines.get(node, zero + level) for node, level in zip(clock.RIPPLE_NODES, (2.0, 0.7, 0.7, 0.4))]
+    write(path / "freq_a.txt", time, clk, zero if idd is None else idd, zero if iref is None else iref, *nodes)
+
+
 # freq_a on a known clock and supply current
 def test_freq_a_known_clock(tmp_path):
     time = grid(100e-6)
     clk = square(time, 10e-6, 0.4, start=5e-6)
     idd = np.full_like(time, -4e-6)
     iref = np.full_like(time, -0.8e-6)
-    write(tmp_path / "freq_a.txt", time, clk, idd, iref)
+    write_freq_a(tmp_path, time, clk, idd, iref)
     values = dict(line.split(" = ") for line in clock.freq_a(str(tmp_path), VDD))
     assert float(values["freq_hz"]) == pytest.approx(100e3, rel=1e-3)
     assert float(values["duty_pct"]) == pytest.approx(40.0, abs=0.1)
@@ -52,16 +60,34 @@ def test_freq_a_starts_at_third_edge(tmp_path):
     time = grid(120e-6)
     clk = square(time, 10e-6, 0.5, start=30e-6)
     clk[(time > 5e-6) & (time < 20e-6)] = VDD
-    write(tmp_path / "freq_a.txt", time, clk, np.zeros_like(time), np.zeros_like(time))
+    write_freq_a(tmp_path, time, clk)
     values = dict(line.split(" = ") for line in clock.freq_a(str(tmp_path), VDD))
     assert float(values["freq_hz"]) == pytest.approx(100e3, rel=1e-3)
 
 
 def test_freq_a_too_few_periods(tmp_path):
     time = grid(50e-6)
-    write(tmp_path / "freq_a.txt", time, square(time, 10e-6, 0.5, 5e-6), time * 0, time * 0)
+    write_freq_a(tmp_path, time, square(time, 10e-6, 0.5, 5e-6))
     with pytest.raises(clock.MeasureError, match="rising CLK edges"):
         clock.freq_a(str(tmp_path), VDD)
+
+
+# ripple counts only the measured periods, each line on its own
+def test_freq_a_ripple(tmp_path):
+    time = grid(120e-6)
+    clk = square(time, 10e-6, 0.5, start=5e-6)
+    start = 55e-6
+    pbias = 2.0 + 1e-3 * np.sin(2 * np.pi * time / 10e-6)
+    nbias = 0.7 + np.where((time > start + 12e-6) & (time < start + 13e-6), 3e-3, 0.0)
+    vth = 0.7 + np.where(time < 20e-6, 0.05, 0.0)
+    vtl = 0.4 - np.where((time > start + 31e-6) & (time < start + 32e-6), 0.5e-3, 0.0)
+    write_freq_a(tmp_path, time, clk, lines={"pbias": pbias, "nbias": nbias, "vth": vth, "vtl": vtl})
+    values = dict(line.split(" = ") for line in clock.freq_a(str(tmp_path), VDD))
+    assert float(values["ripple_pbias_mv"]) == pytest.approx(2.0, rel=1e-3)
+    assert float(values["ripple_nbias_mv"]) == pytest.approx(3.0, rel=1e-3)
+    assert float(values["ripple_vth_mv"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(values["ripple_vtl_mv"]) == pytest.approx(0.5, rel=1e-3)
+    assert float(values["ripple_bias_mv"]) == pytest.approx(3.0, rel=1e-3)
 
 
 def test_missing_file(tmp_path):
