@@ -2,11 +2,14 @@ comparator delay
 .include ../build/netlist/himosc_comparator.spice
 .include ../build/netlist/himosc_latch.spice
 
-* bias fixture, unit diode over its cascode diode
+* bias fixture, unit diode and a long low-voltage cascode diode, as in himosc_bias
 .subckt bias_fixture pbias pcasc vdd
-xunit pbias pbias vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcasc pcasc pcasc pbias vdd sg13_hv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-iunit pcasc 0 100n
+xunita umid pbias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunitb pbias pbias umid vdd sg13_hv_pmos w=2u l=10u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+iunit pbias 0 100n
+xcasca cmid pcasc vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcascb pcasc pcasc cmid vdd sg13_hv_pmos w=0.5u l=10u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+icasc pcasc 0 100n
 .ends
 
 * supply each comparator through its own ammeter
@@ -19,6 +22,8 @@ vdd_lb vdd sup_lb 0
 * select the range and run
 rrng_a rng_a 0 1k
 rrng_b vdd rng_b 1k
+rrngb_a vdd rngb_a 1k
+rrngb_b rngb_b 0 1k
 rstopb vdd stopb 1k
 
 * ramp inp up through the upper threshold
@@ -44,10 +49,10 @@ xbias_ha pbias_ha pcasc_ha vdd bias_fixture
 xbias_la pbias_la pcasc_la vdd bias_fixture
 xbias_hb pbias_hb pcasc_hb vdd bias_fixture
 xbias_lb pbias_lb pcasc_lb vdd bias_fixture
-xcmp_ha inp_ha inn_ha out_ha pbias_ha pcasc_ha rng_a stopb sup_ha 0 himosc_comparator
-xcmp_la inp_la inn_la out_la pbias_la pcasc_la rng_a stopb sup_la 0 himosc_comparator
-xcmp_hb inp_hb inn_hb out_hb pbias_hb pcasc_hb rng_b stopb sup_hb 0 himosc_comparator
-xcmp_lb inp_lb inn_lb out_lb pbias_lb pcasc_lb rng_b stopb sup_lb 0 himosc_comparator
+xcmp_ha inp_ha inn_ha out_ha pbias_ha pcasc_ha rng_a rngb_a stopb sup_ha 0 himosc_comparator
+xcmp_la inp_la inn_la out_la pbias_la pcasc_la rng_a rngb_a stopb sup_la 0 himosc_comparator
+xcmp_hb inp_hb inn_hb out_hb pbias_hb pcasc_hb rng_b rngb_b stopb sup_hb 0 himosc_comparator
+xcmp_lb inp_lb inn_lb out_lb pbias_lb pcasc_lb rng_b rngb_b stopb sup_lb 0 himosc_comparator
 
 * load H with a latch R input and L with an S input
 xlat_ha 0 out_ha 0 0 q_ha qb_ha clk_ha vdd 0 himosc_latch

@@ -4,11 +4,11 @@
 
 * timing capacitor and its charge legs
 xtcap vcap VSS himosc_tcap
-xcharge vcap q qb pbias pcasc nbias ncasc rng rngb stop VDD VSS himosc_charge
+xcharge vcap q qb pbias pcasc nbias ncasc rngb stop VDD VSS himosc_charge
 
 * threshold comparators: H resets at V_TH, L sets at V_TL
-xcmph vcap vth R pbias pcasc rng stopb VDD VSS himosc_comparator
-xcmpl vtl vcap S pbias pcasc rng stopb VDD VSS himosc_comparator
+xcmph vcap vth R pbias pcasc rng rngb stopb VDD VSS himosc_comparator
+xcmpl vtl vcap S pbias pcasc rng rngb stopb VDD VSS himosc_comparator
 
 * wiring estimates inside the core
 cw_vcap vcap VSS 40f

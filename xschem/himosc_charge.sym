@@ -33,19 +33,16 @@ L 4 60 -70 80 -70 {}
 B 5 77.5 -72.5 82.5 -67.5 {name=ncasc dir=inout}
 T {ncasc} 55 -75 0 1 0.15 0.15 {}
 L 4 60 -50 80 -50 {}
-B 5 77.5 -52.5 82.5 -47.5 {name=rng dir=inout}
-T {rng} 55 -55 0 1 0.15 0.15 {}
+B 5 77.5 -52.5 82.5 -47.5 {name=rngb dir=inout}
+T {rngb} 55 -55 0 1 0.15 0.15 {}
 L 4 60 -30 80 -30 {}
-B 5 77.5 -32.5 82.5 -27.5 {name=rngb dir=inout}
-T {rngb} 55 -35 0 1 0.15 0.15 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=stop dir=inout}
+T {stop} 55 -35 0 1 0.15 0.15 {}
 L 4 60 -10 80 -10 {}
-B 5 77.5 -12.5 82.5 -7.5 {name=stop dir=inout}
-T {stop} 55 -15 0 1 0.15 0.15 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=VDD dir=inout}
+T {VDD} 55 -15 0 1 0.15 0.15 {}
 L 4 60 10 80 10 {}
-B 5 77.5 7.5 82.5 12.5 {name=VDD dir=inout}
-T {VDD} 55 5 0 1 0.15 0.15 {}
-L 4 60 30 80 30 {}
-B 5 77.5 27.5 82.5 32.5 {name=VSS dir=inout}
-T {VSS} 55 25 0 1 0.15 0.15 {}
+B 5 77.5 7.5 82.5 12.5 {name=VSS dir=inout}
+T {VSS} 55 5 0 1 0.15 0.15 {}
 T {@symname} 0 -95 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 85 0 0 0.2 0.2 {hcenter=true}
