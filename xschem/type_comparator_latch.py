@@ -118,8 +118,8 @@ def comparator(base):
                    "pull-up steering pair, on in range A" if i == 2 else None)
             sh.mos("p", f"MQD{i}", x + 130, -200, 1, 0.45, "VSS", "rngb", drain, "VDD",
                    "dump side, on in range B" if i == 2 else None)
-    sh.mos("p", "MX", 1700, -300, 16, 0.45, "VSS", "pcasc", "x1", "x1",
-           "clamp: takes the pull-up current once x1 is about 0.5 V under VDD, so the pull-up\nmirrors and cascodes stay in saturation while x1 rests high. W/L=35 against the cascode's 0.5.\nWell on x1: no body effect, and the whole circuit then finds its operating point")
+    sh.mos("p", "MX", 1700, -300, 1, 1, "VSS", "pcasc", "x1", "VDD",
+           "clamp: takes the pull-up current once x1 is about 0.3 V under VDD, so the pull-up\nmirrors stay in saturation while x1 rests high. Minimum square: a wide clamp pulls x1 low\nenough to open the next inverter, and its gate charge kicks pcasc at every trip")
     sh.mos("n", "MN3", 600, -60, 1, 0.45, "x1", "o1", "f1", "VSS",
            "small: its gate and Miller charge load o1, which sets the delay")
     sh.mos("n", "MN4", 600, 40, 1, 0.45, "f1", "stopb", "VSS", "VSS",
