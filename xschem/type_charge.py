@@ -87,21 +87,21 @@ for leg in range(1, 5):
     x = (leg - 1) * 260
     group = "1" if leg == 1 else "r"
     source_unit(leg, x, -1260, f"sc{leg}")
-    mos("pmos", f"MPS{leg}", x, -960, 1, 2, "vcap", f"srcb{group}", f"sc{leg}", "VDD")
-    mos("pmos", f"MPD{leg}", x + 130, -960, 1, 2, "VSS", f"src{group}", f"sc{leg}", "VDD")
+    mos("pmos", f"MPS{leg}", x, -960, 1, 0.45, "vcap", f"srcb{group}", f"sc{leg}", "VDD")
+    mos("pmos", f"MPD{leg}", x + 130, -960, 1, 0.45, "VSS", f"src{group}", f"sc{leg}", "VDD")
 
 text(1060, -1280, "unit W/L=0.1 as two 10 um halves, and cascode: shared 100 nA convention")
-text(1060, -980, "steering pair, equal sizes, so sc sits at the same voltage in both phases\nand the cascode never leaves saturation. Gate at VDD when off: no subthreshold leak")
+text(1060, -980, "steering pair, equal sizes, so sc sits at the same voltage in both phases\nand the cascode never leaves saturation. Minimum length: each range A leg injects its\nchannel charge into vcap twice a period, which range B does not, so it shifts ratio_ba")
 
 # sink legs
 for leg in range(1, 5):
     x = (leg - 1) * 260
     group = "1" if leg == 1 else "r"
-    mos("nmos", f"MNS{leg}", x, -760, 1, 1, "vcap", f"snk{group}", f"nc{leg}", "VSS")
-    mos("nmos", f"MND{leg}", x + 130, -760, 1, 1, "dump", f"snkb{group}", f"nc{leg}", "VSS")
+    mos("nmos", f"MNS{leg}", x, -760, 0.5, 0.45, "vcap", f"snk{group}", f"nc{leg}", "VSS")
+    mos("nmos", f"MND{leg}", x + 130, -760, 0.5, 0.45, "dump", f"snkb{group}", f"nc{leg}", "VSS")
     sink_unit(leg, x, -660, f"nc{leg}")
 
-text(1060, -780, "1 um square steering pair: small, because nc rides on vcap while sinking.\nThe dump side holds nc near 0.5 V, inside the window, so each turn-on moves it little")
+text(1060, -780, "minimum steering pair, 0.23 um2 of channel, for the same reason as the source pair.\nThe dump side holds nc near 0.5 V, inside the window, so each turn-on moves it little")
 text(1060, -660, "low-voltage cascode and unit W/L=0.1 as two 10 um halves:\n100 nA with vcap down to 0.3 V, one switch in the stack")
 
 # dump node
