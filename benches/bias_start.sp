@@ -6,7 +6,7 @@ bias start-up
 .subckt bias_case vdd vload en vss probe
 rrange range vss 10k
 rq q vss 10k
-xctrl en range q enb stop stopb rng rngb vdd vss himosc_ctrl
+xctrl en range q enb stop stopb rst rng rngb vdd vss himosc_ctrl
 xbias stop stopb pbias pcasc nbias ncasc vdd vss himosc_bias
 xcstop stop vss cap_cmim w=8u l=8u
 xcstopb stopb vss cap_cmim w=8u l=8u

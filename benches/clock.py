@@ -97,14 +97,22 @@ def settled_periods(rises, falls, count):
     return whole_periods(rises, falls, count, first=1, after=max(START_BUDGET, rises[FIRST_EDGE - 2]))
 
 
+def shortest_period(rises, settled):
+    """Shortest whole period from the first rising edge on, over the settled period."""
+    if len(rises) < 2 or not settled > 0:
+        raise MeasureError("no whole CLK period to compare")
+    return np.diff(rises).min() / settled
+
+
 def freq_a(folder, vdd, count=4):
-    """freq_hz, duty_pct, idd_ua and iref_ua over whole range A periods."""
+    """freq_hz, duty_pct, idd_ua and iref_ua over whole range A periods, and the shortest period after EN."""
     time, wave = read_columns(os.path.join(folder, "freq_a.txt"), ["clk", "idd", "iref"])
     rises, falls = edges(time, wave["clk"], vdd)
     start, stop, duty = settled_periods(rises, falls, count)
     return [fmt("freq_hz", count / (stop - start)), fmt("duty_pct", 100 * duty),
             fmt("idd_ua", -1e6 * average(time, wave["idd"], start, stop)),
-            fmt("iref_ua", -1e6 * average(time, wave["iref"], start, stop))]
+            fmt("iref_ua", -1e6 * average(time, wave["iref"], start, stop)),
+            fmt("min_period_ratio", shortest_period(rises, (stop - start) / count))]
 
 
 def split_by_level(time, control, vdd):
@@ -194,8 +202,8 @@ def supply(folder, vdd):
 
 
 def startup(folder, vdd, tolerance=0.05):
-    """Time from the supply ramp's start to the first good rising edge, worse of both ranges."""
-    lines, worst = [], None
+    """Time from the supply ramp's start to the first good rising edge, and the shortest period, worse of both ranges."""
+    lines, worst, shortest = [], None, None
     for name in ("a", "b"):
         time, wave = read_columns(os.path.join(folder, f"startup_{name}.txt"), ["clk"])
         rises, falls = edges(time, wave["clk"], vdd)
@@ -212,12 +220,58 @@ def startup(folder, vdd, tolerance=0.05):
                 break
         if good is None or good >= rises[-3]:
             raise MeasureError(f"range {name.upper()} has no good period before its settled ones")
-        lines.append(fmt(f"osc_{name}_us", 1e6 * (good - time[0])))
+        ratio = shortest_period(rises, settled)
+        lines += [fmt(f"osc_{name}_us", 1e6 * (good - time[0])), fmt(f"min_period_{name}_ratio", ratio)]
         worst = good if worst is None else max(worst, good)
-    return lines + [fmt("osc_us", 1e6 * worst)]
+        shortest = ratio if shortest is None else min(shortest, ratio)
+    return lines + [fmt("osc_us", 1e6 * worst), fmt("min_period_ratio", shortest)]
 
 
-BENCHES = {"freq_a": freq_a, "range": range_figures, "drift": drift, "supply": supply, "startup": startup}
+STOP_SKEW = 10e-9
+
+
+def level_at(time, value, at):
+    return np.interp(at, time, value)
+
+
+def enable_toggle(folder, vdd, count=2):
+    """Shortest CLK half period over the settled half period, with EN falling in a high phase and rising in the stop."""
+    time, wave = read_columns(os.path.join(folder, "enable_toggle.txt"), ["clk", "en", "stop"])
+    rises, falls = edges(time, wave["clk"], vdd)
+    en_falls = crossings(time, wave["en"], vdd / 2, False)
+    en_rises = crossings(time, wave["en"], vdd / 2, True)
+    if len(en_falls) != 1 or len(en_rises) != 2 or not en_rises[0] < en_falls[0] < en_rises[1]:
+        raise MeasureError("EN must rise, fall once and rise again")
+    off, on = en_falls[0], en_rises[1]
+
+    # check the order of events around the stop
+    if level_at(time, wave["clk"], off) < vdd / 2:
+        raise MeasureError(f"EN fell at {off * 1e6:.3f} us outside a high phase")
+    cut = falls[falls > off]
+    if not len(cut) or cut[0] > on:
+        raise MeasureError("the high phase cut by EN did not end before EN rose again")
+    stop_rises = crossings(time, wave["stop"], vdd / 2, True)
+    stop_rises = stop_rises[stop_rises > off]
+    # stop and CLK both follow q, so stop may lead the CLK edge by a gate delay
+    if not len(stop_rises) or stop_rises[0] < cut[0] - STOP_SKEW:
+        raise MeasureError("stop rose before CLK fell")
+    if len(rises[rises > on]) < count + 2:
+        raise MeasureError(f"only {len(rises[rises > on])} rising CLK edges after EN rose again, {count + 2} needed")
+
+    # settled half period from the whole periods before EN fell
+    before = rises[rises < off]
+    if len(before) < FIRST_EDGE + count:
+        raise MeasureError(f"only {len(before)} rising CLK edges before EN fell, {FIRST_EDGE + count} needed")
+    half = (before[-1] - before[-1 - count]) / count / 2
+    halves = half_periods(rises, falls, rises[0] - 1e-12)
+    high_cut = cut[0] - rises[rises < off][-1]
+    return [fmt("half_period_us", 1e6 * half), fmt("cut_high_ratio", high_cut / half),
+            fmt("restart_us", 1e6 * (rises[rises > on][0] - on)),
+            fmt("min_half_ratio", min(length for length, _ in halves) / half)]
+
+
+BENCHES = {"freq_a": freq_a, "range": range_figures, "drift": drift, "supply": supply, "startup": startup,
+           "enable_toggle": enable_toggle}
 
 
 def main(argv):

@@ -10,8 +10,9 @@ vref vref_src 0 {vref}
 rref vref_src VREF 1k
 cref VREF 0 2p
 
-* EN rises at en_delay through 10 kohm with a 100 ns edge, at the supply's level
-ben en_src 0 v = v(VDD) * min(1, max(0, (time - {en_delay}) / 100n))
+* EN rises at en_delay through 10 kohm with a 100 ns edge, at the supply's level, while en_ctl is 1
+ven_ctl en_ctl 0 dc 1
+ben en_src 0 v = v(VDD) * v(en_ctl) * min(1, max(0, (time - {en_delay}) / 100n))
 ren en_src EN 10k
 cen_pin EN 0 20f
 

@@ -16,8 +16,8 @@ vcap vcap 0 0.55
 
 * thresholds with each loop opened at fb: DC closed through 1 GH, AC driven through 1 F
 xladder VREF vth_tap vtl_tap 0 himosc_ladder
-xfth vth_tap vth fbh pbias pcasc VDD 0 himosc_follower
-xftl vtl_tap vtl fbl pbias pcasc VDD 0 himosc_follower
+xfth vth_tap vth fbh pbias pcasc 0 VDD 0 himosc_follower
+xftl vtl_tap vtl fbl pbias pcasc 0 VDD 0 himosc_follower
 lbreak_h vth fbh 1G
 cbreak_h ac_h fbh 1
 vac_h ac_h 0 dc 0 ac 1

@@ -5,17 +5,17 @@
 .subckt himosc VREF EN RANGE CLK VDD VSS
 
 * control and reference
-xctrl EN RANGE q enb stop stopb rng rngb VDD VSS himosc_ctrl
+xctrl EN RANGE q enb stop stopb rst rng rngb VDD VSS himosc_ctrl
 xbias stop stopb pbias pcasc nbias ncasc VDD VSS himosc_bias
 
 * thresholds
 xladder VREF vth_tap vtl_tap VSS himosc_ladder
-xfth vth_tap vth vth pbias pcasc VDD VSS himosc_follower
-xftl vtl_tap vtl vtl pbias pcasc VDD VSS himosc_follower
+xfth vth_tap vth vth pbias pcasc stop VDD VSS himosc_follower
+xftl vtl_tap vtl vtl pbias pcasc stop VDD VSS himosc_follower
 
 * timing loop
 xcore vcap vth vtl S R q qb pbias pcasc nbias ncasc rng rngb stop stopb VDD VSS himosc_core
-xlatch S R enb stop q qb CLK VDD VSS himosc_latch
+xlatch S R enb rst q qb CLK VDD VSS himosc_latch
 
 * wiring estimates between blocks
 cw_vth_tap vth_tap VSS 10f
@@ -30,6 +30,7 @@ cw_clk CLK VSS 20f
 cw_enb enb VSS 10f
 cw_stop stop VSS 30f
 cw_stopb stopb VSS 30f
+cw_rst rst VSS 10f
 cw_rng rng VSS 40f
 cw_rngb rngb VSS 40f
 cw_pbias pbias VSS 60f

@@ -172,3 +172,85 @@ def test_longest_run_skips_a_brief_pass():
     assert clock.longest_run(time, mask) == (0.0, 2.0)
     assert clock.longest_run(time, mask[::-1]) == (7.0, 9.0)
     assert clock.longest_run(time, np.zeros(10, dtype=bool)) == (None, None)
+
+
+# shortest period after EN: a long first period passes, short ones are caught
+def test_freq_a_long_first_period_passes(tmp_path):
+    time = grid(140e-6)
+    clk = square(time, 10e-6, 0.5, start=20e-6)
+    clk[(time >= 20e-6) & (time < 35e-6)] = 0.0
+    clk[(time >= 20e-6) & (time < 27.5e-6)] = VDD
+    write(tmp_path / "freq_a.txt", time, clk, np.zeros_like(time), np.zeros_like(time))
+    values = dict(line.split(" = ") for line in clock.freq_a(str(tmp_path), VDD))
+    assert float(values["min_period_ratio"]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_freq_a_fast_start_is_caught(tmp_path):
+    time = grid(140e-6)
+    clk = np.where(time < 15e-6, square(time, 3e-6, 0.5, start=3e-6), square(time, 10e-6, 0.5, start=15e-6))
+    write(tmp_path / "freq_a.txt", time, clk, np.zeros_like(time), np.zeros_like(time))
+    values = dict(line.split(" = ") for line in clock.freq_a(str(tmp_path), VDD))
+    assert float(values["min_period_ratio"]) == pytest.approx(0.3, abs=0.01)
+
+
+def test_startup_short_period_in_range_b(tmp_path):
+    for name, period, stop in (("a", 10e-6, 150e-6), ("b", 40e-6, 400e-6)):
+        time = grid(stop, 4e-9)
+        clk = square(time, period, 0.5, 30e-6)
+        if name == "b":
+            # a runt period of 8 us ahead of the first whole one
+            clk[(time >= 10e-6) & (time < 14e-6)] = VDD
+            clk[(time >= 18e-6) & (time < 22e-6)] = VDD
+        write(tmp_path / f"startup_{name}.txt", time, clk)
+    values = dict(line.split(" = ") for line in clock.startup(str(tmp_path), VDD))
+    assert float(values["min_period_a_ratio"]) == pytest.approx(1.0, abs=0.01)
+    assert float(values["min_period_b_ratio"]) == pytest.approx(0.2, abs=0.01)
+    assert float(values["min_period_ratio"]) == pytest.approx(0.2, abs=0.01)
+
+
+# enable_toggle: EN falls in a high phase, the phase ends, CLK restarts after EN rises
+def toggle_case(tmp_path, off=63e-6, cut=None, stop_lead=0.0):
+    time = grid(260e-6, 4e-9)
+    on = 100e-6
+    clk = np.where(time < off, square(time, 10e-6, 0.5, start=10e-6), 0.0)
+    end_high = 65e-6 if cut is None else off + cut
+    clk[(time >= 60e-6) & (time < end_high)] = VDD
+    restart = time >= on + 40e-6
+    clk[restart] = square(time[restart], 10e-6, 0.5, start=on + 45e-6)
+    clk[(time >= on + 40e-6) & (time < on + 47.5e-6)] = VDD
+    en = np.where((time > 1e-6) & ((time < off) | (time > on)), VDD, 0.0)
+    stop = np.where((time > end_high - stop_lead) & (time < on), VDD, 0.0)
+    stop[time < 1e-6] = VDD
+    write(tmp_path / "enable_toggle.txt", time, clk, en, stop)
+    return dict(line.split(" = ") for line in clock.enable_toggle(str(tmp_path), VDD))
+
+
+def test_enable_toggle_clean(tmp_path):
+    values = toggle_case(tmp_path)
+    assert float(values["half_period_us"]) == pytest.approx(5.0, rel=1e-3)
+    assert float(values["cut_high_ratio"]) == pytest.approx(1.0, abs=0.01)
+    assert float(values["restart_us"]) == pytest.approx(40.0, abs=0.01)
+    assert float(values["min_half_ratio"]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_enable_toggle_runt(tmp_path):
+    values = toggle_case(tmp_path, cut=1e-6)
+    assert float(values["cut_high_ratio"]) == pytest.approx(0.8, abs=0.01)
+    assert float(values["min_half_ratio"]) == pytest.approx(0.8, abs=0.01)
+
+
+def test_enable_toggle_en_in_low_phase(tmp_path):
+    with pytest.raises(clock.MeasureError, match="outside a high phase"):
+        toggle_case(tmp_path, off=57e-6)
+
+
+def test_enable_toggle_early_stop(tmp_path):
+    with pytest.raises(clock.MeasureError, match="stop rose before CLK fell"):
+        toggle_case(tmp_path, stop_lead=2e-6)
+
+
+def test_enable_toggle_missing_column(tmp_path):
+    time = grid(100e-6)
+    write(tmp_path / "enable_toggle.txt", time, square(time, 10e-6, 0.5), time * 0)
+    with pytest.raises(clock.MeasureError, match="columns"):
+        clock.enable_toggle(str(tmp_path), VDD)

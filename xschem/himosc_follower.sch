@@ -62,3 +62,18 @@ C {devices/iopin.sym} -380 -370 0 0 {name=p3 lab=pbias}
 C {devices/iopin.sym} -380 -340 0 0 {name=p4 lab=pcasc}
 C {devices/iopin.sym} -380 -310 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -380 -280 0 0 {name=p6 lab=VSS}
+T {stop switches: the output and the tail go to VSS while stopped,
+so that no node of the loop floats} 360 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=MK1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l35 lab=out}
+C {devices/lab_pin.sym} 380 60 0 0 {name=l36 lab=stop}
+C {devices/lab_pin.sym} 420 60 0 1 {name=l37 lab=VSS}
+C {devices/lab_pin.sym} 420 90 0 1 {name=l38 lab=VSS}
+T {minimum switch: leaks far under the 200 nA tail} 460 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 180 0 0 {name=MK2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 420 150 0 1 {name=l39 lab=tail}
+C {devices/lab_pin.sym} 380 180 0 0 {name=l40 lab=stop}
+C {devices/lab_pin.sym} 420 180 0 1 {name=l41 lab=VSS}
+C {devices/lab_pin.sym} 420 210 0 1 {name=l42 lab=VSS}
+T {holds the tail below the inputs, so the pair is off} 460 170 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -380 -250 0 0 {name=p8 lab=stop}

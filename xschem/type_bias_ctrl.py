@@ -143,6 +143,12 @@ def bias(rb_segments, rb_length, core_w, core_l, core_casc_w, ncasc_w, ncasc_l, 
     ]
     power_down = [
         mos("p", "MP14", "pcore", "stopb", "VDD", "VDD", 0.5, 0.45, "switch, minimum L"),
+        mos("p", "MP17", "p1", "stopb", "VDD", "VDD", 0.5, 0.45, "ties the cascode source, which floats off"),
+        mos("p", "MP18", "p2", "stopb", "VDD", "VDD", 0.5, 0.45, "ties p2: both its neighbours sit at VDD"),
+        mos("p", "MP19", "p3", "stopb", "VDD", "VDD", 0.5, 0.45, "ties the cascode source"),
+        mos("p", "MP20", "p5", "stopb", "VDD", "VDD", 0.5, 0.45, "ties the cascode source"),
+        mos("n", "MN20", "a_src", "stop", "VSS", "VSS", 0.5, 0.45, "ties a_src: both its neighbours sit at VSS"),
+        mos("n", "MN21", "n1", "stop", "VSS", "VSS", 0.5, 0.45, "ties n1: both its neighbours sit at VSS"),
         mos("p", "MP15", "pbias", "stopb", "VDD", "VDD", 0.5, 0.45, "switch, minimum L"),
         mos("p", "MP16", "pcasc", "stopb", "VDD", "VDD", 0.5, 0.45, "switch, minimum L"),
         mos("n", "MN17", "nbias", "stop", "VSS", "VSS", 0.5, 0.45, "switch, minimum L"),
@@ -165,10 +171,9 @@ def inverter(index, input_net, output_net, nw, pw, reason):
             mos("n", f"MN{index}", output_net, input_net, "VSS", "VSS", nw, 0.45, reason)]
 
 
-def ctrl():
+def ctrl(timer_stages, timer_caps):
     enable = (inverter(1, "EN", "en_n", 0.5, 1, "small input stage") +
-              inverter(2, "en_n", "enable", 0.5, 1, "restores edge") +
-              inverter(3, "enable", "enb", 1, 2, "drives latch"))
+              inverter(2, "en_n", "enable", 0.5, 1, "restores edge"))
     stop = [mos("p", "MP4", "nor_mid", "enable", "VDD", "VDD", 2, 0.45, "series pair: 2x width"),
             mos("p", "MP5", "stop", "q", "nor_mid", "VDD", 2, 0.45, "series pair: 2x width"),
             mos("n", "MN4", "stop", "enable", "VSS", "VSS", 1, 0.45, "drives ~100 fF"),
@@ -177,9 +182,42 @@ def ctrl():
     range_select = (inverter(7, "RANGE", "rng_n", 0.5, 1, "small input stage") +
                     inverter(8, "rng_n", "rng", 1, 2, "drives ~20 gates") +
                     inverter(9, "rng", "rngb", 1, 2, "drives ~20 gates"))
-    groups = [("EN input", enable), ("Stop gate", stop), ("RANGE input", range_select)]
-    ports = ["EN", "RANGE", "q", "enb", "stop", "stopb", "rng", "rngb", "VDD", "VSS"]
+    timer = []
+    for index in range(timer_stages):
+        top = "VDD" if index == 0 else f"tm{index}"
+        bottom = "tm_end" if index == timer_stages - 1 else f"tm{index + 1}"
+        timer.append(mos("p", f"MT{index + 1}", bottom, "VSS", top, "VDD", 0.5, 10,
+                         "weak pull-up stack: its own current, no reference" if index == 0 else "stack unit"))
+    timer.append(mos("p", "MU1", "timer", "stop", "tm_end", "VDD", 1, 0.45,
+                     "opens in stop, so the stack rests at VDD with no node floating"))
+    timer.append(mos("p", "MF1", "timer", "hold", "VDD", "VDD", 0.5, 2,
+                     "lifts the timer to VDD once tripped: no stack tail current, no crowbar"))
+    timer.append(mos("n", "MD1", "timer", "stop", "VSS", "VSS", 1, 0.45, "empties the timer at once in stop"))
+    timer += [mos("n", f"MC{index + 1}", "VSS", "timer", "VSS", "VSS", 10, 10,
+                  "MOS cap, inversion above ~0.7 V" if index == 0 else "MOS cap unit")
+              for index in range(timer_caps)]
+    trigger = [
+        mos("p", "MS1", "sp", "timer", "VDD", "VDD", 0.5, 4, "L=4u: bounds crowbar on the slow ramp"),
+        mos("p", "MS2", "hold", "timer", "sp", "VDD", 0.5, 4, "as MS1"),
+        mos("p", "MS3", "sp", "hold", "VSS", "VDD", 0.5, 8, "weak feedback: trips near 0.35 VDD"),
+        mos("n", "MS4", "sn", "timer", "VSS", "VSS", 0.5, 4, "as MS1"),
+        mos("n", "MS5", "hold", "timer", "sn", "VSS", 0.5, 4, "as MS1"),
+        mos("n", "MS6", "sn", "hold", "VDD", "VSS", 0.5, 8, "weak feedback: trips near 0.53 VDD"),
+    ] + inverter(10, "hold", "ready", 0.5, 1, "restores the trigger's edge") + \
+        inverter(11, "ready", "rst", 1, 2, "drives the latch reset")
+    set_gate = [mos("p", "MP12", "enb", "enable", "VDD", "VDD", 1, 0.45, "NAND pull-up"),
+                mos("p", "MP13", "enb", "ready", "VDD", "VDD", 1, 0.45, "NAND pull-up"),
+                mos("n", "MN12", "enb", "enable", "nand_mid", "VSS", 1, 0.45, "series pair"),
+                mos("n", "MN13", "nand_mid", "ready", "VSS", "VSS", 1, 0.45, "series pair")]
+    groups = [("EN input", enable), ("Stop gate", stop), ("RANGE input", range_select),
+              ("Hold-off timer", timer[:timer_stages // 2]), ("Hold-off timer", timer[timer_stages // 2:]),
+              ("Schmitt trigger", trigger), ("Set gate", set_gate)]
+    ports = ["EN", "RANGE", "q", "enb", "stop", "stopb", "rst", "rng", "rngb", "VDD", "VSS"]
     notes = ["stop = NOR(enable, q): the reference stops only once EN is low and q is low",
+             "Hold-off: after stop falls, a weak PMOS stack with its gates at VSS charges the timer capacitor, independent of the reference",
+             "Until the Schmitt trigger trips (37 to 38 us after EN, 48 to 51 us after a 10 us ramp crosses 2.7 V), rst holds the latch reset and enb blocks its set",
+             "stop empties the timer at once, so every restart gets the whole hold-off",
+             "The stack rests at VDD while stopped and shares its channel charge with the timer on restart, which the sizes allow for",
              "Net names differ from the port names in more than case, because SPICE ignores case",
              "Generated by type_bias_ctrl.py: edit the script, not this file"]
     return schematic("Enable and range control", notes, ports, groups), ports
@@ -195,6 +233,6 @@ if __name__ == "__main__":
     text, ports = bias(**parameters)
     open(out + "himosc_bias.sch", "w").write(text)
     open(out + "himosc_bias.sym", "w").write(symbol("himosc_bias", ports[:6], ports[6:]))
-    text, ports = ctrl()
+    text, ports = ctrl(timer_stages=45, timer_caps=7)
     open(out + "himosc_ctrl.sch", "w").write(text)
     open(out + "himosc_ctrl.sym", "w").write(symbol("himosc_ctrl", ports[:4], ports[4:]))
