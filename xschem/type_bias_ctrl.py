@@ -190,8 +190,8 @@ def ctrl(timer_stages, timer_caps):
                          "weak pull-up stack: its own current, no reference" if index == 0 else "stack unit"))
     timer.append(mos("p", "MU1", "timer", "stop", "tm_end", "VDD", 1, 0.45,
                      "opens in stop, so the stack rests at VDD with no node floating"))
-    timer.append(mos("p", "MF1", "timer", "hold", "VDD", "VDD", 0.5, 2,
-                     "lifts the timer to VDD once tripped: no stack tail current, no crowbar"))
+    timer.append(mos("p", "MF1", "timer", "hold", "VDD", "VDD", 0.5, 10,
+                     "weak: lifts the timer to VDD once tripped, so no stack tail current and no crowbar"))
     timer.append(mos("n", "MD1", "timer", "stop", "VSS", "VSS", 1, 0.45, "empties the timer at once in stop"))
     timer += [mos("n", f"MC{index + 1}", "VSS", "timer", "VSS", "VSS", 10, 10,
                   "MOS cap, inversion above ~0.7 V" if index == 0 else "MOS cap unit")
