@@ -7,7 +7,7 @@ vsupply vdd_src 0 {vdd}
 .save v(CLK) i(vsupply) i(vref) v(xdut.pbias) v(xdut.nbias) v(xdut.vth) v(xdut.vtl)
 .control
 set num_threads=1
-tran 10n 125u
+tran 50n 125u
 wrdata freq_a.txt v(CLK) i(vsupply) i(vref) v(xdut.pbias) v(xdut.nbias) v(xdut.vth) v(xdut.vtl)
 .endc
 .end

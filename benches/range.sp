@@ -9,7 +9,7 @@ vsupply vdd_src 0 {vdd}
 .control
 * run range A past the start-up budget and three more rising edges
 stop when time = 110u
-tran 10n 700u
+tran 50n 700u
 meas tran rise1 when v(CLK)=vhalf rise=1 td=50u
 meas tran rise3 when v(CLK)=vhalf rise=3 td=50u
 let half_a = (rise3 - rise1) / 4

@@ -8,7 +8,7 @@ vsupply vdd_src 0 {vdd}
 .control
 * settle range A past the start-up budget, then switch to range B for three more periods
 stop when time = 110u
-tran 10n 290u
+tran 50n 290u
 alter vrange_ctl dc = 1
 resume
 wrdata ratio.txt v(CLK) v(RANGE)

@@ -12,7 +12,7 @@ csupply VDD 0 1u
 .control
 * range A from the corner's own supply through 2.7, 3.0 and 3.3 V, then range B at 3.3, 3.0 and 2.7 V
 stop when time = 110u
-tran 10n 1400u
+tran 50n 1400u
 meas tran rise1 when v(CLK)=vhalf rise=1 td=50u
 meas tran rise3 when v(CLK)=vhalf rise=3 td=50u
 let period_a = (rise3 - rise1) / 2
