@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and got only the
 requirements and the plan. The table keeps each fault they showed, with its failing case, its
-severity, the fix, and the test or run that covers it. A second reading of the plan added the
-last two rows. Status is *done* where the covering test is built and runs in CI, and *pending*
-where it is listed in ``signoff/pending``.
+severity, the fix, and the test or run that covers it. A second reading of the plan added rows 11
+and 12. Rows 13 to 17 come from the review of the plan's amendment after the first cut, which
+added the inversion-mode PMOS part of the timing capacitor, steered sink and range legs, a
+start-up hold-off and a measured transient step. Status is *done* where the covering test is
+built and runs in CI, and *pending* where it is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +111,120 @@ where it is listed in ``signoff/pending``.
        each by the typical of the same range, held to 0.8 to 1.2.
      - goals ``spread_a_ss``, ``spread_a_ff``, ``spread_b_ss``, ``spread_b_ff``
      - done
+   * - 13
+     - Equal box slopes do not give equal drift: at ss the PMOS knee sits above the window at
+       -20 C, so the capacitor's curve bends while the current's does not, and the loop acts as
+       if the current rose about 2950 ppm/K, not 3160.
+     - medium
+     - Window and PMOS share chosen from the drift predicted over five temperatures with the
+       loop's measured slope: 21 PMOS and 1 NMOS of 10/10 um over 0.40 to 0.75 V. The knee-margin
+       rows give way to rows on the capacitor's slope over each half of the range, each within
+       443 ppm/K of the loop's own slope over that half.
+     - ``drift`` at every corner, ``tcap_cv`` (rows ``tcap_slope_cold`` and ``tcap_slope_hot``)
+     - done
+   * - 14
+     - A steered sink that dumps to a node following VDD takes charge out of each discharge at
+       every turn-on, about 0.5 %/V.
+     - high
+     - The sink dumps into a node held by an NMOS follower from two stacked diodes fed by a
+       spare leg, 0.40 to 0.67 V over the corners, decoupled by 200 um2 of NMOS gate.
+     - ``supply`` at every corner, ``ratio_ba``
+     - done for the dump node; the supply row is listed with its figures
+   * - 15
+     - The start-up hold-off lets a fast first pulse through and cannot tell when the reference
+       has settled.
+     - high
+     - A timer independent of the reference (a long PMOS stack charging MOS capacitors, a
+       Schmitt trigger) holds the latch reset and its set blocked from the first moment of a
+       supply ramp or of EN rising, 37 to 51 us.
+     - ``freq_a`` and ``startup`` (rows ``start_period_a`` and ``start_period``),
+       ``enable_toggle`` (row ``enable_half_ratio``)
+     - done
+   * - 16
+     - The n-well junction of the PMOS part is in neither the models nor the extraction.
+     - medium
+     - A fixed 0.23 pF estimate, sized from the drawn 35.7 x 78.4 um well with the kit's deep
+       n-well outer junction, sits beside the capacitor in ``himosc_core`` (``himosc_well``), so
+       that the drawn cell stays equal to its layout. The junction model itself stopped the
+       whole-circuit operating point at 85 C, so it is a fixed capacitor.
+     - ``tcap_cv`` prints the junction's own figure beside the estimate; ``freq_a_typ`` and
+       ``drift`` include it
+     - done
+   * - 17
+     - Range changes still kick the bias lines through the switched range legs.
+     - medium
+     - Every range leg of the charge cell and of both comparators is steered, never switched,
+       and pbias, nbias, pcasc and ncasc are decoupled by MOS capacitors sized from their C-V at
+       the bias voltage.
+     - ``range`` (row ``min_half_ratio``), ``freq_a`` (row ``bias_ripple``)
+     - done for RANGE; the ripple row is listed with its figure
+
+Review of the changes after the first cut
+-----------------------------------------
+
+One reviewer who had no part in the changes read the specification, the plan as it stood and a
+description of the changes (the 0.40 to 0.75 V window and the 95% PMOS capacitor, the steered
+charge and comparator legs with the VSS-referred sink dump, the start-up timer, the stopped-state
+ties), worked the cases below by hand and with short scripts from the kit's model cards, and
+simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 28 25 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 18
+     - The drawn capacitor adds 0.265 pF from vcap to VSS in the kit's Magic extraction. Left in,
+       it moves range A at tt to about 95.5 kHz, on the edge of ``freq_a_typ``, and dilutes the
+       capacitor's slope so that the cold-half row fails at ss (about 2453 ppm/K against 2550).
+     - high
+     - The term was identified: the extraction rules count the MOS gate area a second time as
+       poly-to-well capacitance (the alias ``allpoly`` includes the transistor types), 14.8 fF
+       for a 10/10 um gate against 7.4 fF at L = 5 um, about 0.23 pF over the 22 gates. The
+       whole-circuit benches stay on the schematic capacitor until the core is drawn, and the
+       item is listed with a reason that starts with ``tool:``.
+     - ``tcap_cv`` in ``signoff/himosc_tcap.toml`` prints the extracted wiring
+       (``wiring_pf``); ``freq_a_typ`` on the extracted core
+     - pending (``extracted_frequency``)
+   * - 19
+     - The supply row has no passing figure, and the steering switches' channel charge, which
+       scales with VDD, is still 0.19 to 0.37 %/V at ss_cold against 0.05 %/V allotted.
+     - high
+     - The switches were cut to minimum area (PMOS 1/0.45 um, NMOS 0.5/0.45 um). Dummy switches
+       driven by the opposite phase, or steering gates driven from a rail that does not follow
+       VDD, are the next steps.
+     - ``supply`` at every corner, both ranges
+     - see ``signoff/pending``
+   * - 20
+     - On a slow supply ramp the hold-off timer, which starts as soon as the logic works, ends
+       with VDD near 1.3 to 1.7 V on a 1 ms ramp, before the comparators can resolve V_TH and
+       before the reference's start-up kick.
+     - medium
+     - Start the timer from a supply detector that does not use the reference, holding it
+       discharged until VDD passes about 2.3 V.
+     - ``startup`` with 1 ms and 10 ms ramps at ss_cold and ff_hot
+     - pending (``startup_slow_ramp``)
+   * - 21
+     - The range ratio sits 2% high (0.2549 at tt, a fixed part of the comparator delay that does
+       not scale with the current), and leg mismatch (about 0.6% sigma, one leg against four)
+       takes most of the margin to 0.2575.
+     - medium
+     - Recentre the ratio (leg 1 about 2% weaker in source and sink) and double the sink mirror
+       area.
+     - ``ratio`` with 30 fixed-seed mismatch samples at tt (row ``ratio_mismatch``), ``range``
+       at every corner
+     - see ``signoff/pending``
+
+Checked and found sound: the ladder current (0.94 uA at res bcs and -20 C, under the 1 uA port
+limit), the comparator and follower input headroom at ss, 2.7 V, -20 C (0.76 V against 1.5 V),
+the sink headroom (the dump node and V_TL less its overshoot stay above 0.39 V against 0.27 V),
+leakage on vcap in range B at ff_hot, the sink common node's step at turn-on (2 to 4 fC per
+period, not following VDD), the well junction estimate (0.207 to 0.224 pF from -20 to 85 C
+against the fixed 0.23 pF), the mismatch row (about 1.7% sigma in range A), supply current,
+start-up (about 170 us at ss, 2.7 V, 85 C), the V_TH kick (recovered 0.3 us after a trip, long
+before the next crossing), and the stop and EN sequences.
