@@ -36,3 +36,24 @@ def test_clash_is_found():
     text = ".subckt bad EN out VDD VSS\nXM1 en EN VSS VSS sg13_hv_nmos w=1u l=1u\n.ends\n"
     assert clashes(text) == [["EN", "en"]]
     assert clashes(text.replace("XM1 en", "XM1 enable")) == []
+
+
+def long_devices(text):
+    """MOS devices longer than the 10 um that the sg13_hv models cover."""
+    found = []
+    for line in text.splitlines():
+        match = re.search(r"\bsg13_hv_[np]mos\b.*\bl=([0-9.]+)u\b", line)
+        if line[:1].upper() == "X" and match and float(match[1]) > 10:
+            found.append(line.split()[0])
+    return found
+
+
+# a longer device is a series stack of devices of at most 10 um
+@pytest.mark.parametrize("path", NETLISTS, ids=os.path.basename)
+def test_no_device_longer_than_10um(path):
+    assert not long_devices(open(path).read()), os.path.basename(path)
+
+
+def test_long_device_is_found():
+    text = "XM1 a b VSS VSS sg13_hv_nmos w=1u l=20u ng=1 m=1\nXM2 a b VSS VSS sg13_hv_pmos w=1u l=10u ng=1 m=1\n"
+    assert long_devices(text) == ["XM1"]

@@ -4,17 +4,23 @@ K {}
 V {}
 S {}
 E {}
-T {Threshold follower} -420 -560 0 0 0.4 0.4 {}
+T {Threshold follower} -420 -640 0 0 0.4 0.4 {}
 T {Five-transistor OTA, PMOS input, 200 nA tail: fb is tied to out one level up,
-so that a bench can open the loop} -420 -520 0 0 0.25 0.25 {}
-T {tail: two PMOS units with cascodes, 100 nA each} -120 -520 0 0 0.2 0.2 {}
+so that a bench can open the loop} -420 -600 0 0 0.25 0.25 {}
+T {tail: two PMOS units with cascodes, 100 nA each,
+each unit W/L=0.1 as two 10 um halves} -120 -640 0 0 0.2 0.2 {}
 T {24 um2 pair devices: offset under 1.5 mV rms} -120 -260 0 0 0.2 0.2 {}
 T {short NMOS load: its pole stays well above the output pole} -120 -70 0 0 0.2 0.2 {}
 T {0.55 pF MIM: dominant pole at the output, margin over 70 deg
 with the comparator gate load, and a stiff threshold against kickback} 360 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -440 0 0 {name=MT1 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 -470 0 1 {name=l1 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -440 0 0 {name=MT1B l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 -470 0 1 {name=l1 lab=mt1_mid}
 C {devices/lab_pin.sym} -20 -440 0 0 {name=l2 lab=pbias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -540 0 0 {name=MT1A l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l52 lab=VDD}
+C {devices/lab_pin.sym} -20 -540 0 0 {name=l53 lab=pbias}
+C {devices/lab_pin.sym} 20 -540 0 1 {name=l62 lab=VDD}
+C {devices/lab_pin.sym} 20 -510 0 1 {name=l63 lab=mt1_mid}
 C {devices/lab_pin.sym} 20 -440 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 -410 0 1 {name=l4 lab=t1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -340 0 0 {name=MC1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -22,9 +28,14 @@ C {devices/lab_pin.sym} 20 -370 0 1 {name=l5 lab=t1}
 C {devices/lab_pin.sym} -20 -340 0 0 {name=l6 lab=pcasc}
 C {devices/lab_pin.sym} 20 -340 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 20 -310 0 1 {name=l8 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -440 0 0 {name=MT2 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 -470 0 1 {name=l9 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -440 0 0 {name=MT2B l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 -470 0 1 {name=l9 lab=mt2_mid}
 C {devices/lab_pin.sym} 180 -440 0 0 {name=l10 lab=pbias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -540 0 0 {name=MT2A l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 -570 0 1 {name=l54 lab=VDD}
+C {devices/lab_pin.sym} 180 -540 0 0 {name=l55 lab=pbias}
+C {devices/lab_pin.sym} 220 -540 0 1 {name=l64 lab=VDD}
+C {devices/lab_pin.sym} 220 -510 0 1 {name=l65 lab=mt2_mid}
 C {devices/lab_pin.sym} 220 -440 0 1 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 220 -410 0 1 {name=l12 lab=t2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -340 0 0 {name=MC2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

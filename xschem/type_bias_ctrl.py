@@ -85,18 +85,31 @@ def symbol(name, left, right):
     return "\n".join(lines) + "\n"
 
 
+def stack(kind, name, drain, gate, source, bulk, width, length, reason):
+    if length <= 10:
+        return [mos(kind, name, drain, gate, source, bulk, width, length, reason)]
+    middle = f"{name.lower()}_mid"
+    suffixes = ("1", "2") if name[-1].isalpha() and name[-2].isdigit() else ("A", "B")
+    return [mos(kind, name + suffixes[0], middle, gate, source, bulk, width, length / 2, reason),
+            mos(kind, name + suffixes[1], drain, gate, middle, bulk, width, length / 2, "second 10 um half")]
+
+
 def pmos_composite(prefix, gate, top, bottom, reason):
     middle = f"{prefix.lower()}_mid"
-    return [mos("p", f"{prefix}{'ABCD'[index - 1]}", middle if index < 3 else bottom, gate,
-                top if index < 3 else middle, "VDD", 2, 20, reason if index == 1 else "2s x 2p unit array")
-            for index in range(1, 5)]
+    devices = []
+    for index in range(1, 5):
+        devices += stack("p", f"{prefix}{'ABCD'[index - 1]}", middle if index < 3 else bottom, gate,
+                         top if index < 3 else middle, "VDD", 2, 20, reason if index == 1 else "2s x 2p unit array")
+    return devices
 
 
 def nmos_composite(prefix, gate, top, bottom, reason):
     middle = f"{prefix.lower()}_mid"
-    return [mos("n", f"{prefix}{'ABCD'[index - 1]}", top if index < 3 else middle, gate,
-                middle if index < 3 else bottom, "VSS", 2, 20, reason if index == 1 else "2s x 2p unit array")
-            for index in range(1, 5)]
+    devices = []
+    for index in range(1, 5):
+        devices += stack("n", f"{prefix}{'ABCD'[index - 1]}", top if index < 3 else middle, gate,
+                         middle if index < 3 else bottom, "VSS", 2, 20, reason if index == 1 else "2s x 2p unit array")
+    return devices
 
 
 def bias(rb_segments, rb_length, core_w, core_l, core_casc_w, ncasc_w, ncasc_l, pcasc_w, pcasc_l,
@@ -125,12 +138,12 @@ def bias(rb_segments, rb_length, core_w, core_l, core_casc_w, ncasc_w, ncasc_l, 
         mos("n", "MN8", "pbias", "ncasc", "n2", "VSS", 2, 2, "unit cascode"),
     ] + pmos_composite("MP7", "pbias", "VDD", "pbias", "plain diode: fast from either side")
     cascodes = [
-        mos("p", "MP9", "p5", "pcore", "VDD", "VDD", 1, 20, "half unit: ncasc branch"),
+        *stack("p", "MP9", "p5", "pcore", "VDD", "VDD", 1, 20, "half unit: ncasc branch"),
         mos("p", "MP10", "ncasc", "pcasc", "p5", "VDD", 1, 2, "half cascode"),
-        mos("n", "MN9", "ncasc", "ncasc", "VSS", "VSS", ncasc_w, ncasc_l, "narrow diode: unit VDS ~0.18 V"),
-        mos("p", "MP11", "pcasc", "pcasc", "VDD", "VDD", pcasc_w, pcasc_l, "narrow diode: unit VSD ~0.2 V"),
+        *stack("n", "MN9", "ncasc", "ncasc", "VSS", "VSS", ncasc_w, ncasc_l, "narrow diode: unit VDS ~0.18 V"),
+        *stack("p", "MP11", "pcasc", "pcasc", "VDD", "VDD", pcasc_w, pcasc_l, "narrow diode: unit VSD ~0.2 V"),
         mos("n", "MN10", "pcasc", "ncasc", "n3", "VSS", 1, 2, "half cascode"),
-        mos("n", "MN11", "n3", "nbias", "VSS", "VSS", 1, 20, "half unit: pcasc branch"),
+        *stack("n", "MN11", "n3", "nbias", "VSS", "VSS", 1, 20, "half unit: pcasc branch"),
     ]
     startup = [
         mos("n", "MN12", "pcore", "kick", "kick_src", "VSS", start_w, start_l, "limits kick current"),
