@@ -1,0 +1,247 @@
+# himosc_comparator layout
+drc off
+snap internal
+
+proc rect {layer x0 y0 x1 y1} {
+  box values ${x0}um ${y0}um ${x1}um ${y1}um
+  paint $layer
+}
+
+# rows from the bottom: well net, tie, devices as {kind w l left gate right}
+# Dummies carry one net on every terminal, so LVS drops them. The pair and the
+# mirror are split into fingers in an ABBA row, which LVS merges back.
+set rows {
+  {VSS ptap {
+    {n 2 4 VSS VSS VSS} {n 2 4 d1 d1 VSS} {n 2 4 VSS d1 o1} {n 2 4 o1 d1 VSS} {n 2 4 VSS d1 d1} {n 2 4 VSS VSS VSS}
+    {n 1 0.45 x1 o1 f1} {n 1 0.45 f1 stopb VSS} {n 1 1 out x1 VSS}
+  }}
+  {tail ntap {
+    {p 10 1.2 tail tail tail} {p 10 1.2 d1 inp tail} {p 10 1.2 tail inn o1} {p 10 1.2 o1 inn tail} {p 10 1.2 tail inp d1} {p 10 1.2 tail tail tail}
+  }}
+  {VDD ntap {
+    {p 1 10 VDD pbias v1} {p 1 10 v1 pbias w1} {p 1 2 w1 pcasc x1}
+    {p 1 10 VDD pbias v2} {p 1 10 v2 pbias w2} {p 1 2 w2 pcasc u2} {p 1 0.45 u2 rng x1} {p 1 0.45 u2 rngb VSS}
+    {p 1 10 VDD pbias v3} {p 1 10 v3 pbias w3} {p 1 2 w3 pcasc u3} {p 1 0.45 u3 rng x1} {p 1 0.45 u3 rngb VSS}
+    {p 1 10 VDD pbias v4} {p 1 10 v4 pbias w4} {p 1 2 w4 pcasc u4} {p 1 0.45 u4 rng x1} {p 1 0.45 u4 rngb VSS}
+    {p 1 1 VSS pcasc x1} {p 1 0.45 VDD stopb x1} {p 1 1 VDD x1 out}
+  }}
+  {VDD ntap {
+    {p 2 10 VDD pbias m1} {p 2 10 m1 pbias t1} {p 2 2 t1 pcasc tail}
+    {p 2 10 VDD pbias m2} {p 2 10 m2 pbias t2} {p 2 2 t2 pcasc c2} {p 1 0.45 c2 rng tail} {p 1 0.45 c2 rngb VSS}
+    {p 2 10 VDD pbias m3} {p 2 10 m3 pbias t3} {p 2 2 t3 pcasc c3} {p 1 0.45 c3 rng tail} {p 1 0.45 c3 rngb VSS}
+    {p 2 10 VDD pbias m4} {p 2 10 m4 pbias t4} {p 2 2 t4 pcasc c4} {p 1 0.45 c4 rng tail} {p 1 0.45 c4 rngb VSS}
+  }}
+}
+set ports {inp inn out pbias pcasc rng rngb stopb VDD VSS}
+
+# pitches (um)
+set gap 1.5
+set pitch 0.8
+set track 0.3
+set stub 0.3
+
+# draw each device size once, gate contact at the bottom only
+set kinds {n sg13_hv_nmos p sg13_hv_pmos}
+foreach row $rows {
+  foreach device [lindex $row 2] {
+    lassign $device kind w l
+    set name cmp_${kind}_[string map {. p} ${w}_$l]
+    if {[info exists drawn($name)]} continue
+    set drawn($name) 1
+    load $name
+    box 0 0 0 0
+    set generator [dict get $kinds $kind]
+    set params [sg13g2::${generator}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params topc 0
+    dict set params botc 1
+    sg13g2::${generator}_draw $params
+    select top cell
+    erase labels
+    save $name
+  }
+}
+load himosc_comparator
+
+# count the terminals of every net
+foreach row $rows {
+  foreach device [lindex $row 2] {
+    foreach net [lrange $device 3 5] { incr uses($net) }
+  }
+}
+
+# plan each row: device centres, stubs up (drains and sources), stubs down (gates, tie), bridges
+set r 0
+foreach row $rows {
+  set x 0
+  set previous {}
+  set up($r) {}
+  set down($r) {}
+  set bridges($r) {}
+  set height($r) 0
+  set centres($r) {}
+  foreach device [lindex $row 2] {
+    lassign $device kind w l left gate right
+    set half [expr {$l / 2.0 + 0.34}]
+    set xc [expr {$x + $half}]
+    lappend centres($r) $xc
+    set height($r) [expr {max($height($r), $w)}]
+    # join a two-terminal net between neighbours on Metal1, without a stub
+    if {$previous ne {} && [lindex $previous 0] eq $left && $uses($left) == 2} {
+      lappend bridges($r) [lindex $previous 1] [expr {$xc - $half}]
+    } else {
+      lappend up($r) $left [expr {$xc - $half}]
+    }
+    lappend down($r) $gate [expr {$xc - 0.15}]
+    set follower [lindex [lindex $row 2] [expr {[llength $centres($r)]}]]
+    if {$follower ne {} && [lindex $follower 3] eq $right && $uses($right) == 2} {
+      set previous [list $right [expr {$xc + $half}]]
+    } else {
+      set previous {}
+      lappend up($r) $right [expr {$xc + $half - 0.3}]
+    }
+    set x [expr {$xc + $half + $gap}]
+  }
+  lappend down($r) [lindex $row 0] -2.0
+  set right_edge($r) [expr {$x - $gap}]
+  incr r
+}
+set nrows $r
+
+# list the nets of each half channel: channel 2r holds the gates of row r, 2r+1 its drains and sources
+proc nets_of {stubs} {
+  set nets {}
+  foreach {net x} $stubs {
+    if {$net ni $nets} { lappend nets $net }
+  }
+  return $nets
+}
+for {set r 0} {$r < $nrows} {incr r} {
+  set channel([expr {2 * $r}]) [nets_of $down($r)]
+  set channel([expr {2 * $r + 1}]) [nets_of $up($r)]
+}
+
+# stack the rows: gate tracks, tie, devices, drain tracks
+set y 0
+for {set r 0} {$r < $nrows} {incr r} {
+  set gates [llength $channel([expr {2 * $r}])]
+  set top_of_gates [expr {$y + $gates * $pitch}]
+  set k 0
+  foreach net $channel([expr {2 * $r}]) {
+    set ytrack([expr {2 * $r}],$net) [expr {$top_of_gates - ($k + 1) * $pitch + ($pitch - $track) / 2}]
+    incr k
+  }
+  set base($r) [expr {$top_of_gates + 3.0}]
+  set y [expr {$base($r) + $height($r) + 1.2}]
+  set k 0
+  foreach net $channel([expr {2 * $r + 1}]) {
+    set ytrack([expr {2 * $r + 1}],$net) [expr {$y + $k * $pitch + ($pitch - $track) / 2}]
+    incr k
+  }
+  set y [expr {$y + $k * $pitch + 0.5}]
+}
+
+# place the devices
+set r 0
+foreach row $rows {
+  foreach device [lindex $row 2] xc $centres($r) {
+    lassign $device kind w l
+    set name cmp_${kind}_[string map {. p} ${w}_$l]
+    set yo [expr {$base($r) - 0.095 + $w / 2.0}]
+    box values ${xc}um ${yo}um ${xc}um ${yo}um
+    getcell $name child 0 0
+  }
+  incr r
+}
+select clear
+
+# draw the ties and the merged wells
+set r 0
+foreach row $rows {
+  lassign $row well tie
+  set yt [expr {$base($r) - 1.5}]
+  set x1 $right_edge($r)
+  if {$tie eq "ptap"} {
+    rect hvpsd -2.4 [expr {$yt - 0.5}] [expr {$x1 + 0.5}] [expr {$yt + 0.5}]
+    rect hvpsc -2.1 [expr {$yt - 0.15}] [expr {$x1 + 0.2}] [expr {$yt + 0.15}]
+  } else {
+    rect nwell -3.4 [expr {$yt - 1.5}] [expr {$x1 + 1.5}] [expr {$base($r) + $height($r) + 0.8}]
+    rect hvnsd -2.4 [expr {$yt - 0.5}] [expr {$x1 + 0.5}] [expr {$yt + 0.5}]
+    rect hvnsc -2.1 [expr {$yt - 0.15}] [expr {$x1 + 0.2}] [expr {$yt + 0.15}]
+  }
+  rect metal1 -2.2 [expr {$yt - 0.15}] [expr {$x1 + 0.3}] [expr {$yt + 0.15}]
+  rect via1 -2.0 [expr {$yt - 0.15}] -1.7 [expr {$yt + 0.15}]
+  incr r
+}
+
+# join neighbouring drains and sources on Metal1
+for {set r 0} {$r < $nrows} {incr r} {
+  foreach {x0 x1} $bridges($r) {
+    rect metal1 [expr {$x0 - 0.3}] [expr {$base($r) + 0.2}] [expr {$x1 + 0.3}] [expr {$base($r) + 0.5}]
+  }
+}
+
+# find which nets need a spine: those on more than one half channel
+set spined {}
+for {set c 0} {$c < 2 * $nrows} {incr c} {
+  foreach net $channel($c) { lappend where($net) $c }
+}
+foreach net [lsort [array names where]] {
+  if {[llength $where($net)] > 1} { lappend spined $net }
+}
+set k 0
+foreach net $spined {
+  set spine($net) [expr {-4.0 - $k * $pitch}]
+  incr k
+}
+
+# draw stubs on Metal2, tracks on Metal3, spines on Metal2
+for {set r 0} {$r < $nrows} {incr r} {
+  foreach {c stubs direction} [list [expr {2 * $r}] $down($r) -1 [expr {2 * $r + 1}] $up($r) 1] {
+    foreach {net x} $stubs {
+      set yt $ytrack($c,$net)
+      if {$direction > 0} {
+        rect metal2 $x [expr {$base($r) + 0.5}] [expr {$x + $stub}] [expr {$yt + $track}]
+      } else {
+        set y1 [expr {$base($r) - 0.3}]
+        if {$x < -1} { set y1 [expr {$base($r) - 1.35}] }
+        rect metal2 $x $yt [expr {$x + $stub}] $y1
+      }
+      rect via2 $x $yt [expr {$x + $stub}] [expr {$yt + $track}]
+      lappend span($c,$net) $x
+    }
+  }
+}
+foreach key [array names span] {
+  lassign [split $key ,] c net
+  set xs [lsort -real $span($key)]
+  set x0 [lindex $xs 0]
+  if {[info exists spine($net)]} { set x0 $spine($net) }
+  set yt $ytrack($c,$net)
+  rect metal3 $x0 $yt [expr {[lindex $xs end] + $stub}] [expr {$yt + $track}]
+  if {[info exists spine($net)]} {
+    rect via2 $x0 $yt [expr {$x0 + $stub}] [expr {$yt + $track}]
+    lappend rails($net) $yt
+  }
+}
+foreach net $spined {
+  set ys [lsort -real $rails($net)]
+  rect metal2 $spine($net) [lindex $ys 0] [expr {$spine($net) + $stub}] [expr {[lindex $ys end] + $track}]
+}
+
+# label the ports on their first track
+set n 1
+foreach net $ports {
+  set c [lindex $where($net) 0]
+  set yt $ytrack($c,$net)
+  set x0 [lindex [lsort -real $span($c,$net)] 0]
+  box values ${x0}um ${yt}um [expr {$x0 + $stub}]um [expr {$yt + $track}]um
+  label $net c metal3
+  port make $n
+  incr n
+}
+
+save himosc_comparator
+gds write himosc_comparator.gds
+quit -noprompt
