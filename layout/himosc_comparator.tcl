@@ -12,18 +12,19 @@ proc rect {layer x0 y0 x1 y1} {
 # mirror are split into fingers in an ABBA row, which LVS merges back.
 set rows {
   {VSS ptap {
+    {n 1 1 out x1 VSS} {n 1 0.45 x1 o1 f1} {n 1 0.45 f1 stopb VSS}
     {n 2 4 VSS VSS VSS} {n 2 4 d1 d1 VSS} {n 2 4 VSS d1 o1} {n 2 4 o1 d1 VSS} {n 2 4 VSS d1 d1} {n 2 4 VSS VSS VSS}
-    {n 1 0.45 x1 o1 f1} {n 1 0.45 f1 stopb VSS} {n 1 1 out x1 VSS}
   }}
   {tail ntap {
     {p 10 1.2 tail tail tail} {p 10 1.2 d1 inp tail} {p 10 1.2 tail inn o1} {p 10 1.2 o1 inn tail} {p 10 1.2 tail inp d1} {p 10 1.2 tail tail tail}
   }}
   {VDD ntap {
-    {p 1 10 VDD pbias v1} {p 1 10 v1 pbias w1} {p 1 2 w1 pcasc x1}
-    {p 1 10 VDD pbias v2} {p 1 10 v2 pbias w2} {p 1 2 w2 pcasc u2} {p 1 0.45 u2 rng x1} {p 1 0.45 u2 rngb VSS}
-    {p 1 10 VDD pbias v3} {p 1 10 v3 pbias w3} {p 1 2 w3 pcasc u3} {p 1 0.45 u3 rng x1} {p 1 0.45 u3 rngb VSS}
-    {p 1 10 VDD pbias v4} {p 1 10 v4 pbias w4} {p 1 2 w4 pcasc u4} {p 1 0.45 u4 rng x1} {p 1 0.45 u4 rngb VSS}
-    {p 1 1 VSS pcasc x1} {p 1 0.45 VDD stopb x1} {p 1 1 VDD x1 out}
+    {p 1 1 out x1 VDD} {p 1 0.45 x1 stopb VDD} {p 1 1 x1 pcasc VSS} {p 1 2 x1 pcasc w1}
+    {p 1 0.45 x1 rng u2} {p 1 2 u2 pcasc w2} {p 1 0.45 u2 rngb VSS}
+    {p 1 0.45 x1 rng u3} {p 1 2 u3 pcasc w3} {p 1 0.45 u3 rngb VSS}
+    {p 1 0.45 x1 rng u4} {p 1 2 u4 pcasc w4} {p 1 0.45 u4 rngb VSS}
+    {p 1 10 w1 pbias v1} {p 1 10 v1 pbias VDD} {p 1 10 w2 pbias v2} {p 1 10 v2 pbias VDD}
+    {p 1 10 w3 pbias v3} {p 1 10 v3 pbias VDD} {p 1 10 w4 pbias v4} {p 1 10 v4 pbias VDD}
   }}
   {VDD ntap {
     {p 2 10 VDD pbias m1} {p 2 10 m1 pbias t1} {p 2 2 t1 pcasc tail}
@@ -35,8 +36,10 @@ set rows {
 set ports {inp inn out pbias pcasc rng rngb stopb VDD VSS}
 
 # pitches (um)
+# The tracks are spaced wide on purpose: at a 0.8 um pitch the coupling between
+# the o1, d1 and x1 tracks added about 45 ns to the decision at tt.
 set gap 1.5
-set pitch 0.8
+set pitch 1.8
 set track 0.3
 set stub 0.3
 
@@ -187,8 +190,9 @@ set spined {}
 for {set c 0} {$c < 2 * $nrows} {incr c} {
   foreach net $channel($c) { lappend where($net) $c }
 }
-foreach net [lsort [array names where]] {
-  if {[llength $where($net)] > 1} { lappend spined $net }
+# Keep the high-impedance nodes on the spines next to the devices, to save wire capacitance.
+foreach net [concat {o1 x1 d1} [lsort [array names where]]] {
+  if {[llength $where($net)] > 1 && $net ni $spined} { lappend spined $net }
 }
 set k 0
 foreach net $spined {
