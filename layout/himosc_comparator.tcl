@@ -12,7 +12,7 @@ proc rect {layer x0 y0 x1 y1} {
 # mirror are split into fingers in an ABBA row, which LVS merges back.
 set rows {
   {VSS ptap {
-    {n 1 1 out x1 VSS} {n 1 0.45 x1 o1 f1} {n 1 0.45 f1 stopb VSS}
+    {n 1 1 out x1 VSS} {n 1 0.45 VSS stopb f1} {n 1 0.45 f1 o1 x1}
     {n 2 4 VSS VSS VSS} {n 2 4 d1 d1 VSS} {n 2 4 VSS d1 o1} {n 2 4 o1 d1 VSS} {n 2 4 VSS d1 d1} {n 2 4 VSS VSS VSS}
   }}
   {tail ntap {
@@ -36,10 +36,8 @@ set rows {
 set ports {inp inn out pbias pcasc rng rngb stopb VDD VSS}
 
 # pitches (um)
-# The tracks are spaced wide on purpose: at a 0.8 um pitch the coupling between
-# the o1, d1 and x1 tracks added about 45 ns to the decision at tt.
 set gap 1.5
-set pitch 1.8
+set pitch 1.0
 set track 0.3
 set stub 0.3
 
@@ -74,10 +72,42 @@ foreach row $rows {
   }
 }
 
+# The pair output o1 is the slow node, so it gets no track of its own between the
+# rows: its drains are bridged in the pair row and in the mirror row, and one
+# Metal2 riser joins both bridges straight down to the gate track of MN3.
+set riser o1
+proc riser_offset {devices net} {
+  set x 0
+  foreach device $devices follower [lrange $devices 1 end] {
+    set x [expr {$x + [lindex $device 2] + 0.68}]
+    if {[lindex $device 5] eq $net && [lindex $follower 3] eq $net} {
+      return [expr {$x + $::gap / 2}]
+    }
+    set x [expr {$x + $::gap}]
+  }
+  return {}
+}
+
+# line up the riser bridges of the mirror row and the pair row
+set far 0
+set r 0
+foreach row $rows {
+  set offset($r) [riser_offset [lindex $row 2] $riser]
+  if {$offset($r) ne {}} { set far [expr {max($far, $offset($r))}] }
+  incr r
+}
+set r 0
+foreach row $rows {
+  set start($r) [expr {$offset($r) eq {} ? 0 : $far - $offset($r)}]
+  if {$offset($r) ne {}} { lappend riser_rows $r }
+  incr r
+}
+set riser_x [expr {$far - 0.15}]
+
 # plan each row: device centres, stubs up (drains and sources), stubs down (gates, tie), bridges
 set r 0
 foreach row $rows {
-  set x 0
+  set x $start($r)
   set previous {}
   set up($r) {}
   set down($r) {}
@@ -91,14 +121,14 @@ foreach row $rows {
     lappend centres($r) $xc
     set height($r) [expr {max($height($r), $w)}]
     # join a two-terminal net between neighbours on Metal1, without a stub
-    if {$previous ne {} && [lindex $previous 0] eq $left && $uses($left) == 2} {
+    if {$previous ne {} && [lindex $previous 0] eq $left} {
       lappend bridges($r) [lindex $previous 1] [expr {$xc - $half}]
     } else {
       lappend up($r) $left [expr {$xc - $half}]
     }
     lappend down($r) $gate [expr {$xc - 0.15}]
     set follower [lindex [lindex $row 2] [expr {[llength $centres($r)]}]]
-    if {$follower ne {} && [lindex $follower 3] eq $right && $uses($right) == 2} {
+    if {$follower ne {} && [lindex $follower 3] eq $right && ($uses($right) == 2 || $right eq $riser)} {
       set previous [list $right [expr {$xc + $half}]]
     } else {
       set previous {}
@@ -106,7 +136,8 @@ foreach row $rows {
     }
     set x [expr {$xc + $half + $gap}]
   }
-  lappend down($r) [lindex $row 0] -2.0
+  set tie_x($r) [expr {$start($r) - 2.0}]
+  lappend down($r) [lindex $row 0] $tie_x($r)
   set right_edge($r) [expr {$x - $gap}]
   incr r
 }
@@ -164,17 +195,18 @@ set r 0
 foreach row $rows {
   lassign $row well tie
   set yt [expr {$base($r) - 1.5}]
+  set x0 $tie_x($r)
   set x1 $right_edge($r)
   if {$tie eq "ptap"} {
-    rect hvpsd -2.4 [expr {$yt - 0.5}] [expr {$x1 + 0.5}] [expr {$yt + 0.5}]
-    rect hvpsc -2.1 [expr {$yt - 0.15}] [expr {$x1 + 0.2}] [expr {$yt + 0.15}]
+    rect hvpsd [expr {$x0 - 0.4}] [expr {$yt - 0.5}] [expr {$x1 + 0.5}] [expr {$yt + 0.5}]
+    rect hvpsc [expr {$x0 - 0.1}] [expr {$yt - 0.15}] [expr {$x1 + 0.2}] [expr {$yt + 0.15}]
   } else {
-    rect nwell -3.4 [expr {$yt - 1.5}] [expr {$x1 + 1.5}] [expr {$base($r) + $height($r) + 0.8}]
-    rect hvnsd -2.4 [expr {$yt - 0.5}] [expr {$x1 + 0.5}] [expr {$yt + 0.5}]
-    rect hvnsc -2.1 [expr {$yt - 0.15}] [expr {$x1 + 0.2}] [expr {$yt + 0.15}]
+    rect nwell [expr {$x0 - 1.4}] [expr {$yt - 1.5}] [expr {$x1 + 1.5}] [expr {$base($r) + $height($r) + 0.8}]
+    rect hvnsd [expr {$x0 - 0.4}] [expr {$yt - 0.5}] [expr {$x1 + 0.5}] [expr {$yt + 0.5}]
+    rect hvnsc [expr {$x0 - 0.1}] [expr {$yt - 0.15}] [expr {$x1 + 0.2}] [expr {$yt + 0.15}]
   }
-  rect metal1 -2.2 [expr {$yt - 0.15}] [expr {$x1 + 0.3}] [expr {$yt + 0.15}]
-  rect via1 -2.0 [expr {$yt - 0.15}] -1.7 [expr {$yt + 0.15}]
+  rect metal1 [expr {$x0 - 0.2}] [expr {$yt - 0.15}] [expr {$x1 + 0.3}] [expr {$yt + 0.15}]
+  rect via1 $x0 [expr {$yt - 0.15}] [expr {$x0 + 0.3}] [expr {$yt + 0.15}]
   incr r
 }
 
@@ -209,7 +241,7 @@ for {set r 0} {$r < $nrows} {incr r} {
         rect metal2 $x [expr {$base($r) + 0.5}] [expr {$x + $stub}] [expr {$yt + $track}]
       } else {
         set y1 [expr {$base($r) - 0.3}]
-        if {$x < -1} { set y1 [expr {$base($r) - 1.35}] }
+        if {$x == $tie_x($r)} { set y1 [expr {$base($r) - 1.35}] }
         rect metal2 $x $yt [expr {$x + $stub}] $y1
       }
       rect via2 $x $yt [expr {$x + $stub}] [expr {$yt + $track}]
@@ -217,6 +249,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
   }
 }
+lappend span(0,$riser) $riser_x
 foreach key [array names span] {
   lassign [split $key ,] c net
   set xs [lsort -real $span($key)]
@@ -233,6 +266,15 @@ foreach net $spined {
   set ys [lsort -real $rails($net)]
   rect metal2 $spine($net) [lindex $ys 0] [expr {$spine($net) + $stub}] [expr {[lindex $ys end] + $track}]
 }
+
+# draw the riser from the gate track of MN3 to the pair row
+set bottom $ytrack(0,$riser)
+set top [expr {$base([lindex $riser_rows end]) + 0.5}]
+foreach r $riser_rows {
+  rect via1 $riser_x [expr {$base($r) + 0.2}] [expr {$riser_x + $stub}] [expr {$base($r) + 0.5}]
+}
+rect metal2 $riser_x $bottom [expr {$riser_x + $stub}] $top
+rect via2 $riser_x $bottom [expr {$riser_x + $stub}] [expr {$bottom + $track}]
 
 # label the ports on their first track
 set n 1
