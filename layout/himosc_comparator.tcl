@@ -23,12 +23,17 @@ set rows {
     {p 1 0.45 x1 rng u2} {p 1 2 u2 pcasc w2} {p 1 0.45 u2 rngb VSS}
     {p 1 0.45 x1 rng u3} {p 1 2 u3 pcasc w3} {p 1 0.45 u3 rngb VSS}
     {p 1 0.45 x1 rng u4} {p 1 2 u4 pcasc w4} {p 1 0.45 u4 rngb VSS}
-    {p 1 10 w1 pbias v1} {p 1 10 v1 pbias VDD} {p 1 10 w2 pbias v2} {p 1 10 v2 pbias VDD}
-    {p 1 10 w3 pbias v3} {p 1 10 v3 pbias VDD} {p 1 10 w4 pbias v4} {p 1 10 v4 pbias VDD}
+    {p 1 10 w1 pbias v1} {p 1 10 v1 pbias VDD}
+  }}
+  {VDD ntap {
+    {p 1 10 w2 pbias v2} {p 1 10 v2 pbias VDD} {p 1 10 w3 pbias v3} {p 1 10 v3 pbias VDD}
+    {p 1 10 w4 pbias v4} {p 1 10 v4 pbias VDD}
   }}
   {VDD ntap {
     {p 2 10 VDD pbias m1} {p 2 10 m1 pbias t1} {p 2 2 t1 pcasc tail}
     {p 2 10 VDD pbias m2} {p 2 10 m2 pbias t2} {p 2 2 t2 pcasc c2} {p 1 0.45 c2 rng tail} {p 1 0.45 c2 rngb VSS}
+  }}
+  {VDD ntap {
     {p 2 10 VDD pbias m3} {p 2 10 m3 pbias t3} {p 2 2 t3 pcasc c3} {p 1 0.45 c3 rng tail} {p 1 0.45 c3 rngb VSS}
     {p 2 10 VDD pbias m4} {p 2 10 m4 pbias t4} {p 2 2 t4 pcasc c4} {p 1 0.45 c4 rng tail} {p 1 0.45 c4 rngb VSS}
   }}
