@@ -7,10 +7,13 @@ rref vref_in VREF 1k
 
 * bias fixture: the unit current into a diode-connected PMOS unit, and a weaker diode for the cascode gate
 ibias pbias 0 100n
-xbias_unit pbias pbias VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbias_unit_a unit_mid pbias VDD VDD sg13_hv_pmos w=2u l=10u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbias_unit_b pbias pbias unit_mid VDD sg13_hv_pmos w=2u l=10u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 icasc pcasc 0 100n
-xbias_casc pcasc pcasc VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbias_casc_a casc_mid pcasc VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbias_casc_b pcasc pcasc casc_mid VDD sg13_hv_pmos w=0.5u l=10u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 vrng rng 0 0
+vrngb rngb 0 {vdd}
 vstopb stopb 0 {vdd}
 vcap vcap 0 0.55
 
@@ -26,8 +29,8 @@ cbreak_l ac_l fbl 1
 vac_l ac_l 0 dc 0 ac 0
 
 * loads: each comparator input and its wiring
-xcmph vcap vth rst pbias pcasc rng stopb VDD 0 himosc_comparator
-xcmpl vtl vcap set pbias pcasc rng stopb VDD 0 himosc_comparator
+xcmph vcap vth rst pbias pcasc rng rngb stopb VDD 0 himosc_comparator
+xcmpl vtl vcap set pbias pcasc rng rngb stopb VDD 0 himosc_comparator
 cw_vth vth 0 30f
 cw_vtl vtl 0 30f
 cw_rst rst 0 10f
