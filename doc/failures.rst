@@ -16,10 +16,35 @@ but puts the knee against V_TH at ss and cold (0.056 V margin already) and below
 hot. A PMOS capacitor part was measured as well (445 ppm/C, knee at 0.86 V) and left out, because
 it only lowers the slope.
 
-Cause: the plan's slope came from a hand model of the knee. Fix: not made in this cut. The window
-was set for the largest slope the headroom allows, and the drift bench measures the result at
-every corner. The plan's own next step, a CTAT share of the charge current, is the fix, and is an
-architecture change that needs its own review first. This is attempt 1 at the drift row.
+Cause: the plan's slope came from a hand model of the knee, and a single knee leaves the window at
+ff. A CTAT share of the current cannot repair a difference between corners, so it was not built.
+Fix (attempt 2): an inversion-mode PMOS part (gate on VSS, source, drain and n-well on vcap),
+whose knee moves about -1.1 mV/K and whose slope hardly changes with the corner. The mix and the
+window were chosen from the drift they predict over five temperatures with the loop's measured
+slope (2921 to 3088 ppm/K by half and corner), not from the box slope. Three mixes were run with
+``drift``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mix and window
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 15 PMOS, 11 NMOS, the kit's deep n-well junction as the well, 0.40 to 0.70 V
+     - no operating point at 85 C
+     - 190.7
+     - not run
+   * - 15 PMOS, 11 NMOS, a fixed 0.19 pF well estimate, 0.40 to 0.70 V
+     - 115.8
+     - not run
+     - 231.8
+   * - 21 PMOS, 1 NMOS, a fixed 0.24 pF well estimate, 0.40 to 0.75 V
+     - 99.7
+     - 172.6
+     - 185.1
+
+The figures are ppm/C on the schematic with the first cut's charge legs. The last mix was kept.
 
 EN and an internal net were one node
 ------------------------------------
@@ -70,23 +95,110 @@ the wrong way. Every element is now set.
 Supply sensitivity at ss_cold
 -----------------------------
 
-``supply`` gives 1.08 %/V at ss_cold in both ranges (0.81 at tt, 0.63 at ff_hot), against 1 %/V.
-Both ranges move alike, so the charge current carries most of it. The reference alone moves about
-0.3 %/V at ss_cold in a scratch run of the bias block, against 0.2 in the budget. Not fixed in this
-cut (attempt 1). The next step is more output impedance in the reference's mirrors and in the
-pbias diode branch.
+``supply`` gave 1.08 %/V at ss_cold in both ranges (0.81 at tt, 0.63 at ff_hot) in the first cut,
+against 1 %/V (attempt 1). A scratch run of the reference with a source and a sink leg held at
+0.55 V moved only 0.24 and 0.11 %/V at ss_cold, and longer devices in its mirrors did not lower it.
+A scratch run of the charge cell alone, with vcap held at 0.55 V and q switched by a real inverter
+chain, showed the cause: each switch edge took 10 to 11 fC more from vcap at 3.3 V than at 2.7 V,
+because the channel charge of the switches on vcap (1/2 um PMOS and 1/1 um NMOS) follows the gate
+swing, which is VDD. Over a period that is about 1.2 %/V. Fix (attempt 2): the sink is steered
+like the source, and every steering pair is cut to minimum area (PMOS 1/0.45 um, NMOS 0.5/0.45 um).
+The same scratch run then moved 1.3 and 1.5 fC per edge, and ``supply`` gives 0.08 %/V at tt and
+0.08 %/V at ff_hot.
 
 The first range B period after a switch
 ---------------------------------------
 
-At ff_hot the first range B period after RANGE rises is 0.5% longer than the next ones
+At ff_hot the first range B period after RANGE rises was 0.5% longer than the next ones
 (``supply``, ff_hot), so a one-period figure right after the switch read 1.44 %/V. The supply
-bench now skips that period, as the range bench already did. The slow settling itself stays in
-the circuit and is part of the open min_half_ratio item.
+bench skips that period, as the range bench does. The slow settling came from the switched range
+legs (next entry).
 
-Short half period after a switch to range A at ff_hot
------------------------------------------------------
+Bias lines that step at every clock edge
+----------------------------------------
 
-``range`` at ff_hot gives a shortest half period of 0.865 of the range A half period, against
-0.9. It is the low phase right after a switch from range B to range A late in a high phase. The
-cause was not found in this cut.
+Reading ``freq_a`` at tt and ff_hot with the bias lines saved showed nbias stepping 30 to 40 mV at
+every CLK edge and settling over microseconds, pbias 15 mV and V_TH 7 mV. The range bench gave a
+shortest half period of 0.865 at ff_hot, and duty was 52.2% at tt.
+
+Cause: the sink legs and the range legs of the charge cell and of both comparators were switched,
+not steered. With a leg off, its mirror and cascode collapsed, and each turn-on pulled channel
+charge from the bias line. Fix: every leg is steered. The sink legs dump into a node held near
+0.5 V by an NMOS follower from two stacked diodes fed by a spare leg (0.40 to 0.67 V over the
+corners), never into a node that follows VDD, and the range legs are steered by gated phase
+signals. pbias, nbias, pcasc and ncasc are decoupled by MOS capacitors. At tt, pbias ripple fell
+from 14 to 1.1 mV and nbias from 40 to 0.09 mV, the shortest half period after a RANGE switch rose
+to 0.98, and duty to 49.4%.
+
+Three steps of this fix failed first. Without a capacitor on the dump node it was kicked to
+-0.12 V at each edge, so it carries 200 um2 of NMOS gate. A wide clamp on the comparator's first
+stage held that node 0.6 V under VDD, so the output inverter drew crowbar current (5.4 uA at
+ff_hot), and with its well on VDD the operating point failed; a 1/1 um clamp on pcasc holds the
+node about 0.3 V under VDD instead, which keeps the pull-up mirrors in saturation. With the first
+switch sizes the range ratio rose to 0.2565, because every range A leg put its switch charge on
+vcap and range B toggles one leg; the minimum switches brought it to 0.2549.
+
+Short periods after EN
+----------------------
+
+The first CLK periods after EN rose ran up to 6.7 times fast (1.5 to 5.9 us against 9.95 us at
+tt) while the start-up kick overdrove the reference. Cause: nothing held the latch until the
+reference was ready, and with EN tied high during a supply ramp nothing held it at all. Fix: a
+timer of its own in ``himosc_ctrl`` (a stack of 45 PMOS of 0.5/10 um with their gates on VSS,
+charging seven 10/10 um NMOS gates, and a Schmitt trigger) holds the latch reset and its set
+blocked for 37 to 51 us. Nothing in it comes from the reference.
+
+The timer failed four times on its way. With the stack's gates driven by stop, the channels
+pulled inner nodes to -0.97 V at ss_cold and the run stopped with "timestep too small", so the
+gates are tied to VSS. A switch at the top of the stack left its nodes floating in stop and the
+operating point failed at ss_cold, so the switch sits at the bottom. A Schmitt trigger with
+strong feedback tripped at 0.82 VDD and never within 120 us at ss_cold, so its feedback devices
+are 8 um long. A 2 um finishing pull-up stopped the range B start-up at ss_cold, so it is 10 um.
+
+Operating point only through the transient fallback
+---------------------------------------------------
+
+With EN low, gmin and source stepping failed and ngspice reached the operating point only by its
+transient fallback. Cause: the followers' outputs and tails floated while stopped (V_TH and V_TL
+near 0.04 V, set by leakage), and in the bias core a node sat between two off devices whose other
+ends were both at VDD. Fix: stop switches pull each follower's output and tail to VSS, and stop
+ties hold the bias core's inner nodes at their rails. The stopped state now converges by gmin or
+source stepping at every corner.
+
+The well junction stopped the operating point
+---------------------------------------------
+
+The kit's deep n-well outer junction (isolbox) placed on vcap as the PMOS well's junction stopped
+the whole-circuit operating point at tt and 85 C, and a junction model of the same parameters
+failed at two temperatures. Fix: a fixed capacitor of the junction's value over the window at
+27 C (0.23 pF for the drawn well) stands in, and ``tcap_cv`` prints the junction's own figure
+beside it. The junction rises about 900 ppm/K, so the fixed value lowers the capacitor's slope by
+about 40 ppm/K against silicon.
+
+"Timestep too small" at a comparator trip
+-----------------------------------------
+
+With the steered legs in place, every whole-circuit run at ss_cold, and some at tt (the range
+bench at 457 us, three drift temperatures, 7 of 30 mismatch samples), stopped with "timestep too
+small ... trouble with node vdd" as comparator L tripped. The same run stopped at 65 us with the
+SPARSE solver and at 75 us with KLU. Cause: a convergence failure at the trip, not a circuit
+fault, because the waveforms up to it are clean and the runs differ only in where they stop. Fix:
+``chgtol=1e-15`` (the default is 1e-14), with which freq_a runs through at every corner and gives
+the same frequency at tt within 0.01%. Loosening ``vntol`` to 1e-5 also passed, and was not taken
+because it loosens the solution.
+
+The solver was slow at ss_cold
+------------------------------
+
+With the new charge cell and comparators, a whole-circuit run at ss_cold took 5.5 times as long
+as the first cut, at the same number of time points and Newton iterations. Cause: the SPARSE
+solver's factorisation. Fix: ``klu``, which took the same 4153 time points and 13262 iterations
+for 12 us at ss_cold in 31 s against 142 s, and gives the same freq_a at tt to the last printed
+digit.
+
+The drawn capacitor loaded an old cell
+--------------------------------------
+
+The planted layout fault (a lost tie bridge in the capacitor) passed LVS at first. Cause: Magic's
+``load`` reads a .mag of that name if one is in the working folder, so the script painted onto the
+previous, unpatched drawing. Fix: the Makefile runs each layout script in an empty folder.

@@ -95,10 +95,11 @@ def test_missing_file(tmp_path):
         clock.freq_a(str(tmp_path), VDD)
 
 
-def test_garbled_file(tmp_path):
-    shutil.copy(os.path.join(CASES, "garbled_wrdata.txt"), tmp_path / "freq_a.txt")
+@pytest.mark.parametrize("name, measure", [("freq_a.txt", clock.freq_a), ("ratio.txt", clock.ratio)])
+def test_garbled_file(tmp_path, name, measure):
+    shutil.copy(os.path.join(CASES, "garbled_wrdata.txt"), tmp_path / name)
     with pytest.raises(clock.MeasureError):
-        clock.freq_a(str(tmp_path), VDD)
+        measure(str(tmp_path), VDD)
 
 
 def test_wrong_columns(tmp_path):
@@ -225,12 +226,6 @@ def test_ratio_needs_range_a_first(tmp_path):
 def test_ratio_too_few_range_b_periods(tmp_path):
     with pytest.raises(clock.MeasureError, match="rising CLK edges"):
         ratio_case(tmp_path, 10e-6, 80e-6)
-
-
-def test_ratio_garbled(tmp_path):
-    shutil.copy(os.path.join(CASES, "garbled_wrdata.txt"), tmp_path / "ratio.txt")
-    with pytest.raises(clock.MeasureError):
-        clock.ratio(str(tmp_path), VDD)
 
 
 # shortest period after EN: a long first period passes, short ones are caught

@@ -2,10 +2,13 @@
 
 himosc is a two-range relaxation oscillator IP on IHP SG13G2 for an always-on sensor sequencer. It
 runs at 100 kHz (range A) or 25 kHz (range B) from a 2.7 to 3.3 V battery rail over -20 to 85 C,
-and draws about 2.5 uA. A current charges and discharges a timing capacitor between two thresholds
-taken from VREF, and two comparators and an SR latch turn the current around and drive CLK. The
-timing capacitor is sg13_hv NMOS gate capacitance biased on the knee of its C-V curve, so that its
-capacitance rises with temperature against the PTAT charge current. Every device is sg13_hv.
+and draws about 3.4 uA. A current charges and discharges a timing capacitor between two thresholds
+taken from VREF (0.40 and 0.75 V), and two comparators and an SR latch turn the current around and
+drive CLK. The timing capacitor is sg13_hv gate capacitance, mostly inversion-mode PMOS with a
+small NMOS part, biased over the knee of its C-V curve, so that its capacitance rises with
+temperature against the PTAT charge current. Every charge and comparator leg is steered, never
+switched, and a timer of its own holds the latch after EN rises or the supply ramps, so that the
+clock never runs fast. Every device is sg13_hv.
 
 ## Block diagram
 
@@ -35,58 +38,69 @@ The subcircuit is `himosc VREF EN RANGE CLK VDD VSS` in `spice/himosc.spice`.
 
 ## Results
 
-Every figure below is from the schematic (leaf netlists with estimated wire loads), from one run of
-`signoff run signoff/himosc.toml`, except the supply row, which comes from
-`signoff sim signoff/himosc.toml supply --corner C --samples 0` at each corner after the supply
-bench was last changed. The bench and the corner are named in each row. The corners are
-tt (3.0 V, 27 C), ss_cold (ss, res and cap wcs, 2.7 V, -20 C) and ff_hot (ff, res and cap bcs,
-3.3 V, 85 C).
+Every figure below is from the schematic (leaf netlists with estimated wire loads, the well
+junction estimate beside the timing capacitor), from one run of `signoff run signoff/himosc.toml`
+after the last circuit change, except the reference start-up row, which is from
+`signoff sim signoff/himosc.toml bias_start --corner C` at each corner (that run's bench had
+loads since reverted, and found no operating point). The corners are tt (3.0 V, 27 C), ss_cold (ss, res and cap wcs,
+2.7 V, -20 C) and ff_hot (ff, res and cap bcs, 3.3 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Range A frequency | 95 to 105 kHz at tt | 100.54 kHz | 105.12 kHz | 101.67 kHz | freq_a | met |
-| Range A at 3.0 V, 27 C | within 20% of typical | 100.54 kHz | 105.28 kHz (+4.7%) | 96.99 kHz (-3.5%) | freq_a | met |
-| Range B at 3.0 V, 27 C | within 20% of typical | 24.90 kHz | 26.04 kHz (+4.6%) | 24.06 kHz (-3.4%) | range | met |
-| Range B over range A | 0.2425 to 0.2575 | 0.2477 | 0.2467 | 0.2486 | range | met |
-| Temperature drift, box, range A | 500 ppm/C | 357 | 95 | 875 | drift | missed at ff_hot |
-| Supply sensitivity, worse range | 1 %/V | 0.81 | 1.08 | 0.63 | supply | missed at ss_cold |
-| Mismatch, sigma over mean | 3% | 2.07% (30 samples) | | | freq_a | met |
-| Supply current, range A | 8 uA | 2.53 uA | 1.92 uA | 3.35 uA | freq_a | met |
-| Start-up after a 10 us ramp, worse range | 200 us | 81.6 us | 77.0 us | 84.1 us | startup | met |
-| Reference start-up, worst of three cases | 40 us | 25.7 us | 27.0 us | 24.8 us | bias_start | met |
-| Follower phase margin, upper / lower | 60 deg | 85.7 / 85.6 | 85.7 / 85.6 | 85.8 / 85.5 | follower_ac | met |
-| Shortest half period over range A half period | 0.9 | 0.956 | 0.953 | 0.865 | range | missed at ff_hot |
-| Duty cycle (stretch) | 48.5 to 51.5% | 52.2% | 52.6% | 52.0% | freq_a | missed |
+| Range A frequency | 95 to 105 kHz at tt | 98.53 kHz | 97.75 kHz | 98.18 kHz | freq_a | met (schematic) |
+| Range A at 3.0 V, 27 C | within 20% of typical | 98.53 kHz | 99.51 kHz (+1.0%) | 97.81 kHz (-0.7%) | freq_a | met |
+| Range B at 3.0 V, 27 C | within 20% of typical | 25.12 kHz | 25.39 kHz (+1.1%) | 24.91 kHz (-0.8%) | range | met |
+| Range B over range A | 0.2425 to 0.2575 | 0.2549 | 0.2549 | 0.2550 | range | met |
+| Range B over range A, mismatch | mean +-3 sigma in 0.2425 to 0.2575 | 0.2513 to 0.2573 (30 samples) | | | ratio | met |
+| Temperature drift, box, range A | 500 ppm/C | 88 | 173 | 173 | drift | met |
+| Supply sensitivity, worse range | 1 %/V | 0.076 | 0.082 | 0.117 | supply | met |
+| Mismatch, sigma over mean | 3% | 2.22% (30 samples) | | | freq_a | met |
+| Supply current, range A | 8 uA | 3.35 uA | 2.53 uA | 4.44 uA | freq_a | met |
+| Start-up after a 10 us ramp, worse range | 200 us | 152.5 us | 158.3 us | 151.5 us | startup | met |
+| Shortest period after start-up over settled | 0.9 | 0.997 | 0.997 | 0.997 | freq_a, startup | met |
+| Shortest half period with EN toggled | 0.9 | 0.995 | 0.994 | 0.993 | enable_toggle | met |
+| Shortest half period after a RANGE switch | 0.9 | 0.998 | 0.996 | 1.000 | range | met |
+| Reference start-up, worst of three cases | 40 us | 26.1 us | 26.9 us | 25.0 us | bias_start | met |
+| Follower phase margin, upper / lower | 60 deg | 85.8 / 85.6 | 85.7 / 85.6 | 85.8 / 85.5 | follower_ac | met |
+| Bias line ripple, worse of pbias and nbias | 0.06 mV | 1.02 mV | 0.87 mV | 1.16 mV | freq_a | missed |
+| Duty cycle (stretch) | 48.5 to 51.5% | 50.1% | 50.2% | 50.0% | freq_a | met |
+| Drift (stretch) | 200 ppm/C | 88 | 173 | 173 | drift | met |
 | VREF current | 1 uA | 0.84 uA | 0.77 uA | 0.93 uA | freq_a | met |
 
-The model row and everything that needs the layout are not built yet. The list of open items is
+The timing capacitor and the comparator are drawn (layout/) and sign off on their own, each with
+zero DRC errors, an LVS match and one row on its extracted netlist: the capacitor's hot-half slope
+(`signoff/himosc_tcap.toml`) and the range A decision at V_TH, 277 ns at tt against 300 ns
+(`signoff/himosc_comparator.toml`). The whole-circuit figures above are still schematic: the
+charge cell is not drawn yet, and the kit's extraction counts MOS gate area twice, which the
+pending list explains. The model row is not built yet. The list of open items is
 `signoff/pending`, which CI prints.
 
 ## Tools
 
 The project needs the `signoff` command, the project's tested sign-off tool, with ngspice, xschem
 and the IHP SG13G2 PDK under `$PDK_ROOT`, as the chip machine image provides them, and Python 3
-with NumPy and pytest. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
+with NumPy, pytest and the klayout module, and Magic for the layouts. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Building and testing
 
 Two commands do all the set-up and checking:
 
-    make          # netlists every leaf into build/netlist and prints the range A frequency at tt
-    make check    # the unit tests, then signoff run on every configuration in signoff/
+    make          # netlists every leaf, draws the layouts into build/gds and prints the range A frequency at tt
+    make check    # the unit tests, the own LU.b and wide-metal spacing checks, then signoff run on every configuration in signoff/
 
 The test command is `make check`, which `.ci/run` calls. A whole `make check` takes about
-20 minutes on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
+45 minutes on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
 `signoff sim signoff/himosc.toml BENCH --corner tt --samples 0`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols; `type_*.py` generate the bias, control, comparator, latch and charge schematics, which say so |
-| spice/ | himosc_core and himosc, hand-written SPICE that instantiates leaves |
+| xschem/ | leaf schematics and symbols, drawn by hand except the charge legs, which `type_charge.py` generates and which say so |
+| spice/ | himosc_core and himosc, hand-written SPICE that instantiates leaves, and the well junction estimate himosc_well |
+| layout/ | Magic scripts of the drawn cells, and `rules.py`, the own LU.b and wide-metal spacing checks |
 | benches/ | ngspice decks, the whole-circuit fixture and `clock.py`, which measures the clock |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
 | tests/ | unit tests of the measurement code, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review, design failures, CPU time |
+| doc/ | design review, design failures, CPU time, the comparator's layout picture |
