@@ -104,5 +104,5 @@ The block benches (follower_ac, tcap_cv, latch_logic) take seconds. The two anal
 configurations of the drawn cells take under a minute each. The whole of ``.ci/run`` therefore
 takes about 45 minutes on 8 cores, over the 30 minutes that CI aims at; the ratio samples, the
 freq_a samples and the long range, drift and supply runs are the places to shorten next. On a
-2-core machine the spec check takes about four times as long, within the 120 minutes that CI
-allows only if nothing else grows.
+2-core machine the spec check's 303 CPU-minutes take about 150 minutes, over the 120 minutes that
+CI allows, so these runs must be shortened before the project runs on such a machine.
