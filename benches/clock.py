@@ -115,20 +115,30 @@ def shortest_period(rises, settled):
     return np.diff(rises).min() / settled
 
 
-def freq_a(folder, vdd, count=4):
-    """Frequency, duty, currents, bias line ripple and the shortest period after EN, over whole range A periods."""
-    time, wave = read_columns(os.path.join(folder, "freq_a.txt"), ["clk", "idd", "iref", *RIPPLE_NODES])
+def freq_a(folder, vdd, count=4, count_b=2):
+    """Range A frequency, duty, currents, bias line ripple and the shortest period after EN, then the ratio to range B."""
+    time, wave = read_columns(os.path.join(folder, "freq_a.txt"), ["clk", "idd", "iref", *RIPPLE_NODES, "range"])
     rises, falls = edges(time, wave["clk"], vdd)
-    start, stop, duty = settled_periods(rises, falls, count)
+    spans = split_by_level(time, wave["range"], vdd)
+    if len(spans) != 2 or spans[0][2] or not spans[1][2]:
+        raise MeasureError("RANGE must start low and rise once")
+    switch = spans[1][0]
+    rises_a = rises[rises < switch]
+    start, stop, duty = settled_periods(rises_a, falls, count)
     lines = [fmt("freq_hz", count / (stop - start)), fmt("duty_pct", 100 * duty),
              fmt("idd_ua", -1e6 * average(time, wave["idd"], start, stop)),
              fmt("iref_ua", -1e6 * average(time, wave["iref"], start, stop)),
-             fmt("min_period_ratio", shortest_period(rises, (stop - start) / count))]
+             fmt("min_period_ratio", shortest_period(rises_a, (stop - start) / count))]
 
     # ripple in mV, and the worse of the two mirror lines
     ripple = {node: 1e3 * peak_to_peak(time, wave[node], start, stop) for node in RIPPLE_NODES}
     lines += [fmt(f"ripple_{node}_mv", ripple[node]) for node in RIPPLE_NODES]
-    return lines + [fmt("ripple_bias_mv", max(ripple["pbias"], ripple["nbias"]))]
+    lines.append(fmt("ripple_bias_mv", max(ripple["pbias"], ripple["nbias"])))
+
+    # range B from the first rising edge after the switch, which ends the cut period
+    b_start, b_stop, _ = whole_periods(rises[rises > switch], falls, count_b, first=1)
+    period_b = (b_stop - b_start) / count_b
+    return lines + [fmt("freq_b_hz", 1 / period_b), fmt("ratio_ba", (stop - start) / count / period_b)]
 
 
 def split_by_level(time, control, vdd):
@@ -160,22 +170,6 @@ def range_figures(folder, vdd, count_a=3, count_b=2):
     return [fmt("freq_a_hz", 1 / period_a), fmt("freq_b_hz", 1 / period_b),
             fmt("ratio_ba", period_a / period_b), fmt("min_half_ratio", shortest / (period_a / 2)),
             fmt("switches", len(spans) - 1)]
-
-
-def ratio(folder, vdd, count_a=3, count_b=2):
-    """Range B over range A frequency from one run with a single switch to range B."""
-    time, wave = read_columns(os.path.join(folder, "ratio.txt"), ["clk", "range"])
-    rises, falls = edges(time, wave["clk"], vdd)
-    spans = split_by_level(time, wave["range"], vdd)
-    if len(spans) != 2 or spans[0][2] or not spans[1][2]:
-        raise MeasureError("RANGE must start low and rise once")
-    a_start, a_stop, _ = settled_periods(rises[rises < spans[1][0]], falls, count_a)
-    period_a = (a_stop - a_start) / count_a
-
-    # skip the period that the switch cut
-    b_start, b_stop, _ = whole_periods(rises[rises > spans[1][0]], falls, count_b, first=2)
-    period_b = (b_stop - b_start) / count_b
-    return [fmt("freq_a_hz", 1 / period_a), fmt("freq_b_hz", 1 / period_b), fmt("ratio_ba", period_a / period_b)]
 
 
 DRIFT_TEMPERATURES = (-20, 5, 27, 55, 85)
@@ -252,10 +246,10 @@ def startup(folder, vdd, tolerance=0.05):
                 break
         if good is None or good >= rises[-3]:
             raise MeasureError(f"range {name.upper()} has no good period before its settled ones")
-        ratio = shortest_period(rises, settled)
-        lines += [fmt(f"osc_{name}_us", 1e6 * (good - time[0])), fmt(f"min_period_{name}_ratio", ratio)]
+        period_ratio = shortest_period(rises, settled)
+        lines += [fmt(f"osc_{name}_us", 1e6 * (good - time[0])), fmt(f"min_period_{name}_ratio", period_ratio)]
         worst = good if worst is None else max(worst, good)
-        shortest = ratio if shortest is None else min(shortest, ratio)
+        shortest = period_ratio if shortest is None else min(shortest, period_ratio)
     return lines + [fmt("osc_us", 1e6 * worst), fmt("min_period_ratio", shortest)]
 
 
@@ -303,8 +297,7 @@ def enable_toggle(folder, vdd, count=2):
 
 
 BENCHES = {"freq_a": freq_a, "range": range_figures, "drift": drift, "supply": supply, "startup": startup,
-           "enable_toggle": enable_toggle,
-           "ratio": ratio}
+           "enable_toggle": enable_toggle}
 
 
 def main(argv):

@@ -8,7 +8,7 @@ vsupply vdd_src 0 {vdd}
 .control
 foreach celsius -20 5 27 55 85
   set temp = $celsius
-  tran 50n 125u
+  tran 50n 110u
   wrdata drift_$celsius v(CLK)
 end
 .endc

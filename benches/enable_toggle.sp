@@ -14,7 +14,7 @@ set num_threads=1
 
 * run past the hold-off and four settled periods
 stop when time = 110u
-tran 50n 280u
+tran 50n 230u
 meas tran rise_a when v(CLK)=vhalf rise=4
 meas tran rise_b when v(CLK)=vhalf rise=6
 let period = (rise_b - rise_a) / 2

@@ -216,7 +216,7 @@ simulated nothing.
      - medium
      - Recentre the ratio (leg 1 about 2% weaker in source and sink) and double the sink mirror
        area.
-     - ``ratio`` with 30 fixed-seed mismatch samples at tt (row ``ratio_mismatch``), ``range``
+     - ``freq_a`` with 30 fixed-seed mismatch samples at tt, each ending in one switch to range B (row ``ratio_mismatch``), ``range``
        at every corner
      - see ``signoff/pending``
 

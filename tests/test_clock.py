@@ -33,12 +33,20 @@ def grid(stop, step=1e-9):
     return np.arange(0, stop, step)
 
 
-def write_freq_a(path, time, clk, idd=None, iref=None, lines=None):
-    """A freq_a table: the clock, both currents and the four ripple nodes."""
+def write_freq_a(path, time, clk, idd=None, iref=None, lines=None, period_b=40e-6, length_b=130e-6):
+    """A freq_a table: the clock, both currents, the four ripple nodes and RANGE, with a range B part appended."""
     zero = np.zeros_like(time)
     lines = lines or {}
     nodes = [lines.get(node, zero + level) for node, level in zip(clock.RIPPLE_NODES, (2.0, 0.7, 0.7, 0.4))]
-    write(path / "freq_a.txt", time, clk, zero if idd is None else idd, zero if iref is None else iref, *nodes)
+    vectors = [clk, zero if idd is None else idd, zero if iref is None else iref, *nodes]
+
+    # switch to range B after the last sample, each other vector holding its last value
+    step = time[1] - time[0]
+    time_b = time[-1] + step * np.arange(1, int(round(length_b / step)) + 1)
+    clk_b = square(time_b, period_b, 0.5, start=time[-1] + 3e-6)
+    vectors = [np.concatenate((clk, clk_b))] + [np.concatenate((v, np.full_like(time_b, v[-1]))) for v in vectors[1:]]
+    control = np.concatenate((zero, np.full_like(time_b, VDD)))
+    write(path / "freq_a.txt", np.concatenate((time, time_b)), *vectors, control)
 
 
 # freq_a on a known clock and supply current
@@ -95,7 +103,7 @@ def test_missing_file(tmp_path):
         clock.freq_a(str(tmp_path), VDD)
 
 
-@pytest.mark.parametrize("name, measure", [("freq_a.txt", clock.freq_a), ("ratio.txt", clock.ratio)])
+@pytest.mark.parametrize("name, measure", [("freq_a.txt", clock.freq_a), ("range.txt", clock.range_figures)])
 def test_garbled_file(tmp_path, name, measure):
     shutil.copy(os.path.join(CASES, "garbled_wrdata.txt"), tmp_path / name)
     with pytest.raises(clock.MeasureError):
@@ -201,20 +209,22 @@ def test_longest_run_skips_a_brief_pass():
     assert clock.longest_run(time, np.zeros(10, dtype=bool)) == (None, None)
 
 
-# ratio: one switch from range A to range B
-def ratio_case(tmp_path, period_a, period_b, switch=110e-6, first_low=True):
-    time = grid(290e-6, 2e-9)
-    clk = np.where(time < switch, square(time, period_a, 0.5, 5e-6),
-                   square(time, period_b, 0.5, switch + 3e-6))
-    control = np.where(time < switch, 0.0, VDD) if first_low else np.where(time < switch, VDD, 0.0)
-    write(tmp_path / "ratio.txt", time, clk, control)
-    return dict(line.split(" = ") for line in clock.ratio(str(tmp_path), VDD))
+# ratio: one switch from range A to range B at the end of the freq_a run
+def ratio_case(tmp_path, period_a, period_b, first_low=True):
+    time = grid(110e-6, 2e-9)
+    write_freq_a(tmp_path, time, square(time, period_a, 0.5, 5e-6), period_b=period_b)
+    if not first_low:
+        table = np.loadtxt(tmp_path / "freq_a.txt")
+        table[:, -1] = VDD - table[:, -1]
+        np.savetxt(tmp_path / "freq_a.txt", table)
+    return dict(line.split(" = ") for line in clock.freq_a(str(tmp_path), VDD))
 
 
 @pytest.mark.parametrize("period_b", [40e-6, 20e-6])
 def test_ratio_known(tmp_path, period_b):
     values = ratio_case(tmp_path, 10e-6, period_b)
-    assert float(values["freq_a_hz"]) == pytest.approx(100e3, rel=1e-3)
+    assert float(values["freq_hz"]) == pytest.approx(100e3, rel=1e-3)
+    assert float(values["freq_b_hz"]) == pytest.approx(1 / period_b, rel=1e-3)
     assert float(values["ratio_ba"]) == pytest.approx(10e-6 / period_b, rel=1e-3)
 
 

@@ -51,7 +51,7 @@ loads since reverted, and found no operating point). The corners are tt (3.0 V, 
 | Range A at 3.0 V, 27 C | within 20% of typical | 98.53 kHz | 99.51 kHz (+1.0%) | 97.81 kHz (-0.7%) | freq_a | met |
 | Range B at 3.0 V, 27 C | within 20% of typical | 25.12 kHz | 25.39 kHz (+1.1%) | 24.91 kHz (-0.8%) | range | met |
 | Range B over range A | 0.2425 to 0.2575 | 0.2549 | 0.2549 | 0.2550 | range | met |
-| Range B over range A, mismatch | mean +-3 sigma in 0.2425 to 0.2575 | 0.2513 to 0.2573 (30 samples) | | | ratio | met |
+| Range B over range A, mismatch | mean +-3 sigma in 0.2425 to 0.2575 | 0.2513 to 0.2573 (30 samples) | | | freq_a | met |
 | Temperature drift, box, range A | 500 ppm/C | 88 | 173 | 173 | drift | met |
 | Supply sensitivity, worse range | 1 %/V | 0.076 | 0.082 | 0.117 | supply | met |
 | Mismatch, sigma over mean | 3% | 2.22% (30 samples) | | | freq_a | met |
