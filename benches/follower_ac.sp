@@ -17,14 +17,16 @@ vrngb rngb 0 {vdd}
 vstopb stopb 0 {vdd}
 vcap vcap 0 0.55
 
-* thresholds with each loop opened at fb: DC closed through 1 GH, AC driven through 1 F
+* thresholds with each loop opened at fb: DC closed through 1 Gohm, AC driven through 1 F
+* A resistor closes the DC loop instead of the usual large inductor, because the inductor's branch
+* made gmin and source stepping fail with KLU at ss and -20 C above 2.7 V.
 xladder VREF vth_tap vtl_tap 0 himosc_ladder
 xfth vth_tap vth fbh pbias pcasc 0 VDD 0 himosc_follower
 xftl vtl_tap vtl fbl pbias pcasc 0 VDD 0 himosc_follower
-lbreak_h vth fbh 1G
+rbreak_h vth fbh 1G
 cbreak_h ac_h fbh 1
 vac_h ac_h 0 dc 0 ac 1
-lbreak_l vtl fbl 1G
+rbreak_l vtl fbl 1G
 cbreak_l ac_l fbl 1
 vac_l ac_l 0 dc 0 ac 0
 
