@@ -2,17 +2,48 @@
 
 .include fixture.inc
 .param vdd=3.0 vref=1.2
+.csparam vhalf={vdd/2}
 vsupply vdd_src 0 {vdd}
 
 .save v(CLK) i(vsupply) i(vref) v(xdut.pbias) v(xdut.nbias) v(xdut.vth) v(xdut.vtl) v(RANGE)
 .control
 set num_threads=1
 
-* run range A past the hold-off and four settled periods, then range B for three periods
-stop when time = 108u
-tran 50n 245u
+* run range A in steps of 2 us until both the seventh rising edge and the fifth past the 50 us
+* start-up budget are in, the later of which ends the fourth measured period
+stop when time = 80u
+tran 50n 400u
+let now = 80u
+while now < 300u
+  let edge_a = 0
+  let edge_budget = 0
+  meas tran edge_a when v(CLK)=vhalf rise=7
+  meas tran edge_budget when v(CLK)=vhalf rise=5 td=50u
+  if edge_a > 0 and edge_budget > 0
+    break
+  end
+  let now = now + 2u
+  set stop_time = "$&now"
+  stop when time = $stop_time
+  resume
+end
+
+* switch to range B at once, within 2 us of that edge
+set switch_time = "$&now"
 alter vrange_ctl dc = 1
-resume
+
+* run until the third rising edge after the switch, in steps of 5 us
+while now < 390u
+  let edge_b = 0
+  meas tran edge_b when v(CLK)=vhalf rise=3 td=$switch_time
+  if edge_b > 0
+    break
+  end
+  let now = now + 5u
+  set stop_time = "$&now"
+  stop when time = $stop_time
+  resume
+end
 wrdata freq_a.txt v(CLK) i(vsupply) i(vref) v(xdut.pbias) v(xdut.nbias) v(xdut.vth) v(xdut.vtl) v(RANGE)
 .endc
 .end

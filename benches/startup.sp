@@ -7,10 +7,10 @@ vsupply vdd_src 0 pwl(0 0 10u {vdd})
 .save v(CLK)
 .control
 set num_threads=1
-tran 50n 130u
+tran 50n 150u
 wrdata startup_a.txt v(CLK)
 alter vrange_ctl dc = 1
-tran 50n 290u
+tran 50n 360u
 wrdata startup_b.txt v(CLK)
 .endc
 .end
