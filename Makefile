@@ -11,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --preinit 'set top_is_subckt 1; s
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists layouts rules freq test check clean
+.PHONY: all netlists layouts rules freq crossed test check clean
 
 all: netlists layouts freq
 
@@ -43,6 +43,13 @@ rules: $(LAYOUTS)
 # range A frequency at typical
 freq: netlists
 	signoff sim signoff/himosc.toml freq_a --corner tt
+
+# block benches and freq_a at the crossed corners, read by hand and outside CI
+CROSSED := ss_res_bcs,ff_res_wcs,ss_cold_high,ff_hot_low
+crossed: netlists
+	@for bench in latch_logic follower_ac comparator_delay charge_legs bias_start freq_a; do \
+	  signoff sim signoff/crossed/himosc_crossed.toml $$bench --corner $(CROSSED) --samples 0 || exit 1; \
+	done
 
 # unit tests of the project's own measurement code
 test:

@@ -49,8 +49,8 @@ built and runs in CI, and *pending* where it is listed in ``signoff/pending``.
      - medium
      - Long gates, and the crossings are an expected miss, run outside CI before the corners
        are closed.
-     - crossing runs outside CI
-     - pending (not run yet)
+     - ``make crossed`` outside CI, results in the crossed corners page
+     - run; the spread miss (123.3 and 78.4 kHz) is listed as ``crossed_spread``
    * - 5
      - The reference start-up row passes a dead reference, a 1 ms ramp fails by construction,
        and EN rising was never tested.

@@ -202,3 +202,26 @@ The drawn capacitor loaded an old cell
 The planted layout fault (a lost tie bridge in the capacitor) passed LVS at first. Cause: Magic's
 ``load`` reads a .mag of that name if one is in the working folder, so the script painted onto the
 previous, unpatched drawing. Fix: the Makefile runs each layout script in an empty folder.
+
+The follower bench found no operating point at crossed corners
+--------------------------------------------------------------
+
+At ss with res bcs (2.7 V, -20 C) and at ss with 3.3 V and -20 C, ``follower_ac`` measured no
+unity-gain frequency. Cause: the bench closed each follower's DC loop through a 1 GH inductor,
+whose branch made gmin and source stepping fail with KLU, and the transient fallback, in which
+the inductor does not close the loop, left the follower's output at 1.34 V instead of 0.75 V.
+The same deck without KLU, or with the inductor as a resistor, converged at once. Fix: the loop
+is closed through 1 Gohm, which converges directly at every locked and crossed corner and moves
+the phase margin by 0.03 degrees.
+
+A shorter drift run missed its last edge
+----------------------------------------
+
+The drift and freq_a runs were first shortened to fixed ends (110 us and a switch to range B at
+108 us), sized from the edges of tt and of the corners' own supply and temperature. At ss_cold and
+55 C the hold-off ends after the 50 us start-up budget, so the measured periods start one edge
+later, and the run ended before the third of them (``only 3 rising CLK edges after 69.796 us``).
+At the spread row's 3.0 V and 27 C at ss, freq_a's fourth period would have ended at 110.4 us,
+after the switch. Fix: both decks now run in steps of 2 us until the edges that the measurement
+needs are in, counted both from the start and from the start-up budget, so a slow corner runs
+longer and a fast one stops early.
