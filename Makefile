@@ -11,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --preinit 'set top_is_subckt 1; s
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists layouts rules freq crossed test check clean
+.PHONY: all netlists layouts rules pictures freq crossed test check clean
 
 all: netlists layouts freq
 
@@ -39,6 +39,11 @@ rules: $(LAYOUTS)
 	@for gds in $(LAYOUTS); do \
 	  python3 layout/rules.py latchup $$gds && python3 layout/rules.py wide-spacing $$gds || exit 1; \
 	done
+
+# layout pictures in doc/, from the drawn cells
+pictures: $(LAYOUTS)
+	@for cell in $(DRAWN); do python3 layout/plot_layout.py cell build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+	python3 layout/plot_layout.py core $(LAYOUTS) doc/himosc_core_layout.png
 
 # range A frequency at typical
 freq: netlists
