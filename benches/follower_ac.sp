@@ -39,6 +39,7 @@ cw_rst rst 0 10f
 cw_set set 0 10f
 
 .control
+set num_threads=1
 op
 ac dec 40 10 1g
 let loop = -v(vth) / v(fbh)

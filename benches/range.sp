@@ -7,6 +7,7 @@ vsupply vdd_src 0 {vdd}
 
 .save v(CLK) v(RANGE)
 .control
+set num_threads=1
 * run range A past the start-up budget and three more rising edges
 stop when time = 110u
 tran 50n 700u

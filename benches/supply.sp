@@ -10,6 +10,7 @@ csupply VDD 0 1u
 
 .save v(CLK) v(VDD) v(RANGE)
 .control
+set num_threads=1
 * range A from the corner's own supply through 2.7, 3.0 and 3.3 V, then range B at 3.3, 3.0 and 2.7 V
 stop when time = 110u
 tran 50n 1400u
