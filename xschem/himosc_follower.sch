@@ -88,3 +88,36 @@ C {devices/lab_pin.sym} 420 180 0 1 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 420 210 0 1 {name=l42 lab=VSS}
 T {holds the tail below the inputs, so the pair is off} 460 170 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -380 -250 0 0 {name=p8 lab=stop}
+T {MK3 and MK4 make a local stopb. MK5 to MK8 hold the cascode sources t1 and t2
+and the inner nodes of the tail stacks at VDD while stopped, where they would
+float between two off devices} 360 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 320 0 0 {name=MK3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 380 320 0 0 {name=l66 lab=stop}
+C {devices/lab_pin.sym} 420 290 0 1 {name=l67 lab=VDD}
+C {devices/lab_pin.sym} 420 320 0 1 {name=l68 lab=VDD}
+C {devices/lab_pin.sym} 420 350 0 1 {name=l69 lab=stopb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 420 0 0 {name=MK4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 380 420 0 0 {name=l70 lab=stop}
+C {devices/lab_pin.sym} 420 390 0 1 {name=l71 lab=stopb}
+C {devices/lab_pin.sym} 420 420 0 1 {name=l72 lab=VSS}
+C {devices/lab_pin.sym} 420 450 0 1 {name=l73 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 320 0 0 {name=MK5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 580 320 0 0 {name=l74 lab=stopb}
+C {devices/lab_pin.sym} 620 290 0 1 {name=l75 lab=VDD}
+C {devices/lab_pin.sym} 620 320 0 1 {name=l76 lab=VDD}
+C {devices/lab_pin.sym} 620 350 0 1 {name=l77 lab=t1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 420 0 0 {name=MK6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 580 420 0 0 {name=l78 lab=stopb}
+C {devices/lab_pin.sym} 620 390 0 1 {name=l79 lab=VDD}
+C {devices/lab_pin.sym} 620 420 0 1 {name=l80 lab=VDD}
+C {devices/lab_pin.sym} 620 450 0 1 {name=l81 lab=t2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 320 0 0 {name=MK7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 780 320 0 0 {name=l82 lab=stopb}
+C {devices/lab_pin.sym} 820 290 0 1 {name=l83 lab=VDD}
+C {devices/lab_pin.sym} 820 320 0 1 {name=l84 lab=VDD}
+C {devices/lab_pin.sym} 820 350 0 1 {name=l85 lab=mt1_mid}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 420 0 0 {name=MK8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 780 420 0 0 {name=l86 lab=stopb}
+C {devices/lab_pin.sym} 820 390 0 1 {name=l87 lab=VDD}
+C {devices/lab_pin.sym} 820 420 0 1 {name=l88 lab=VDD}
+C {devices/lab_pin.sym} 820 450 0 1 {name=l89 lab=mt2_mid}
