@@ -12,18 +12,30 @@ xcstop stop vss cap_cmim w=8u l=8u
 xcstopb stopb vss cap_cmim w=8u l=8u
 
 * pbias and pcasc load: 22 units
-xpu pmid pbias vload vload sg13_hv_pmos w=2u l=20u ng=1 m=22 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpu_a pstack pbias vload vload sg13_hv_pmos w=2u l=10u ng=1 m=22 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpu_b pmid pbias pstack vload sg13_hv_pmos w=2u l=10u ng=1 m=22 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpc vss pcasc pmid vload sg13_hv_pmos w=2u l=2u ng=1 m=22 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcp pbias vload cap_cmim w=32u l=32u
 
 * nbias and ncasc load: 6 units
-xnu nmid nbias vss vss sg13_hv_nmos w=2u l=20u ng=1 m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnu_b nmid nbias nstack vss sg13_hv_nmos w=2u l=10u ng=1 m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnu_a nstack nbias vss vss sg13_hv_nmos w=2u l=10u ng=1 m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnc vload ncasc nmid vss sg13_hv_nmos w=2u l=2u ng=1 m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcn nbias vss cap_cmim w=18u l=18u
 
 * probe leg: one unit and cascode into the probe source
-xprobe_u prmid pbias vload vload sg13_hv_pmos w=2u l=20u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprobe_ua prstack pbias vload vload sg13_hv_pmos w=2u l=10u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprobe_ub prmid pbias prstack vload sg13_hv_pmos w=2u l=10u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xprobe_c probe pcasc prmid vload sg13_hv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* stop ties of the loads, as the loaded cells have them
+* Every load node sits between two off devices in stop. Without a tie the inner nodes of the stacks near
+* vload have no conductance to speak of, and the stopped operating point of case 3 does not converge.
+xtp1 pstack stopb vload vload sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtp2 pmid stopb vload vload sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtp3 prstack stopb vload vload sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtp4 prmid stopb vload vload sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtn1 nmid stop vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends
 
 * case 1: 10 us supply ramp, EN tied high
