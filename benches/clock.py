@@ -227,6 +227,17 @@ def supply(folder, vdd):
     return lines + [fmt("sens_pct_per_v", worst)]
 
 
+def first_good_edge(time, clock, rises, vdd, settled, tolerance):
+    """First rising edge that ends a full-swing period within tolerance of the settled period."""
+    for k in range(1, len(rises)):
+        inside = (time > rises[k - 1]) & (time < rises[k])
+        swing = clock[inside]
+        full = swing.size and swing.max() > 0.9 * vdd and swing.min() < 0.1 * vdd
+        if full and abs((rises[k] - rises[k - 1]) - settled) < tolerance * settled:
+            return rises[k]
+    return None
+
+
 def startup(folder, vdd, tolerance=0.05):
     """Time from the supply ramp's start to the first good rising edge, and the shortest period, worse of both ranges."""
     lines, worst, shortest = [], None, None
@@ -236,14 +247,7 @@ def startup(folder, vdd, tolerance=0.05):
         if len(rises) < 4:
             raise MeasureError(f"range {name.upper()} has {len(rises)} rising edges, 4 needed")
         settled = (rises[-1] - rises[-3]) / 2
-        good = None
-        for k in range(1, len(rises)):
-            inside = (time > rises[k - 1]) & (time < rises[k])
-            swing = wave["clk"][inside]
-            full = swing.size and swing.max() > 0.9 * vdd and swing.min() < 0.1 * vdd
-            if full and abs((rises[k] - rises[k - 1]) - settled) < tolerance * settled:
-                good = rises[k]
-                break
+        good = first_good_edge(time, wave["clk"], rises, vdd, settled, tolerance)
         if good is None or good >= rises[-3]:
             raise MeasureError(f"range {name.upper()} has no good period before its settled ones")
         period_ratio = shortest_period(rises, settled)
@@ -251,6 +255,26 @@ def startup(folder, vdd, tolerance=0.05):
         worst = good if worst is None else max(worst, good)
         shortest = period_ratio if shortest is None else min(shortest, period_ratio)
     return lines + [fmt("osc_us", 1e6 * worst), fmt("min_period_ratio", shortest)]
+
+
+def startup_ramp(folder, vdd, tolerance=0.05):
+    """First good edge and shortest period on a slow supply ramp, at the ramp's own final level."""
+    time, wave = read_columns(os.path.join(folder, "startup_ramp_a.txt"), ["clk", "vdd"])
+    final = wave["vdd"][-1]
+    if not final > 0:
+        raise MeasureError("the supply never rose")
+    rises, falls = edges(time, wave["clk"], final)
+    if len(rises) < 4:
+        raise MeasureError(f"{len(rises)} rising CLK edges on the ramp, 4 needed")
+    settled = (rises[-1] - rises[-3]) / 2
+    good = first_good_edge(time, wave["clk"], rises, final, settled, tolerance)
+    if good is None or good >= rises[-3]:
+        raise MeasureError("no good period before the settled ones")
+    up = np.nonzero(wave["vdd"] >= 0.999 * final)[0]
+    first = rises[0]
+    return [fmt("osc_us", 1e6 * (good - time[0])), fmt("supply_up_us", 1e6 * time[up[0]]),
+            fmt("vdd_first_rise_v", np.interp(first, time, wave["vdd"])),
+            fmt("min_period_ratio", shortest_period(rises, settled))]
 
 
 STOP_SKEW = 10e-9
@@ -297,7 +321,7 @@ def enable_toggle(folder, vdd, count=2):
 
 
 BENCHES = {"freq_a": freq_a, "range": range_figures, "drift": drift, "supply": supply, "startup": startup,
-           "enable_toggle": enable_toggle}
+           "enable_toggle": enable_toggle, "startup_ramp": startup_ramp}
 
 
 def main(argv):

@@ -207,8 +207,10 @@ simulated nothing.
      - medium
      - Start the timer from a supply detector that does not use the reference, holding it
        discharged until VDD passes about 2.3 V.
-     - ``startup`` with 1 ms and 10 ms ramps at ss_cold and ff_hot
-     - pending (``startup_slow_ramp``)
+     - ``startup_ramp`` (1 ms ramp to 2.7 V, rows ``ramp_start_period`` and ``ramp_startup``) at
+       every corner; the 10 ms ramp on the detector alone
+     - done; the release level spreads from 1.75 V (ff_hot) to 2.57 V (ss_cold), listed as
+       ``startup_slow_ramp``
    * - 21
      - The range ratio sits 2% high (0.2549 at tt, a fixed part of the comparator delay that does
        not scale with the current), and leg mismatch (about 0.6% sigma, one leg against four)

@@ -225,3 +225,29 @@ At the spread row's 3.0 V and 27 C at ss, freq_a's fourth period would have ende
 after the switch. Fix: both decks now run in steps of 2 us until the edges that the measurement
 needs are in, counted both from the start and from the start-up budget, so a slow corner runs
 longer and a fast one stops early.
+
+The stopped bias core had nodes between two off devices
+-------------------------------------------------------
+
+With EN low, gmin stepping flagged the bias core's resistor string as singular. Cause: b, n2 and
+n3 each sat between two devices that are off while stopped, and the inner nodes of the long PMOS
+stacks, whose gates and both ends sit at VDD, had under 1e-11 S to their rail, so gmin stepping
+held them near 0 V and then failed to move them 3 V. Fix: stop ties on b, n2 and n3 and a PMOS
+tie, gated by stopb, on every inner stack node of the bias core and followers. The comparator and
+charge cell needed the same.
+
+The first supply detectors never tripped
+----------------------------------------
+
+Detectors built only of diode chains and mirrors compare currents that scale together, so they
+never tripped, or tripped near 1 V. On a 1 ms ramp the coupling of wide gates (about 3 nA per pF
+of ramp) also outran bias currents of a few nA. Fix: a pull-down of about 1 uA that runs only
+while the supply is low, nearly equal at every corner, against a PMOS diode, with MOS capacitors
+that preset the low state at the start of a ramp.
+
+The stacked bench loads had no operating point
+----------------------------------------------
+
+As stacks of two 10 um devices, the reference bench's loads found no operating point in the case
+with EN low at a steady supply. Cause: the stack nodes floated while stopped. Fix: the loads
+carry the stop ties of the cells they stand for.

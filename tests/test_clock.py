@@ -318,3 +318,41 @@ def test_enable_toggle_missing_column(tmp_path):
     write(tmp_path / "enable_toggle.txt", time, square(time, 10e-6, 0.5), time * 0)
     with pytest.raises(clock.MeasureError, match="columns"):
         clock.enable_toggle(str(tmp_path), VDD)
+
+
+# slow supply ramp: the clock follows the supply, and the level comes from the file
+def ramp_case(tmp_path, clk_start, runt=False):
+    time = grid(1.2e-3, 20e-9)
+    vdd = np.minimum(time / 1e-3, 1.0) * 2.7
+    clk = square(time, 10e-6, 0.5, clk_start, vdd=1.0) * vdd
+    if runt:
+        # cut the first high phase, which makes the first period 4 us long
+        clk[(time >= clk_start + 2e-6) & (time < clk_start + 4e-6)] = 0.0
+    write(tmp_path / "startup_ramp_a.txt", time, clk, vdd)
+    return dict(line.split(" = ") for line in clock.startup_ramp(str(tmp_path), 3.0))
+
+
+def test_startup_ramp_known(tmp_path):
+    values = ramp_case(tmp_path, 1.03e-3)
+    assert float(values["osc_us"]) == pytest.approx(1040, abs=0.5)
+    assert float(values["supply_up_us"]) == pytest.approx(999, abs=1)
+    assert float(values["vdd_first_rise_v"]) == pytest.approx(2.7, abs=1e-3)
+    assert float(values["min_period_ratio"]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_startup_ramp_start_on_the_ramp(tmp_path):
+    values = ramp_case(tmp_path, 0.8e-3)
+    assert float(values["vdd_first_rise_v"]) == pytest.approx(2.16, abs=0.01)
+    assert float(values["osc_us"]) < 1000
+
+
+def test_startup_ramp_runt_is_caught(tmp_path):
+    values = ramp_case(tmp_path, 1.03e-3, runt=True)
+    assert float(values["min_period_ratio"]) < 0.9
+
+
+def test_startup_ramp_dead_clock(tmp_path):
+    time = grid(1.2e-3, 20e-9)
+    write(tmp_path / "startup_ramp_a.txt", time, np.zeros_like(time), np.minimum(time / 1e-3, 1.0) * 2.7)
+    with pytest.raises(clock.MeasureError, match="rising CLK edges"):
+        clock.startup_ramp(str(tmp_path), 3.0)
