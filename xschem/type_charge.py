@@ -136,4 +136,14 @@ mos("nmos", "MNKR", 1400, 200, 1, 4, "dref", "stop", "VSS", "VSS")
 text(1460, 120, "hold dump and dref at VSS while stop, when only leakage would set them")
 text(60, 60, "clamp W/L=0.25: about 30 uA at 0.55 V, so vcap empties in well under 1 us while stop")
 
+# stop ties
+inverter("XST", 1400, 360, "stop", "stopb")
+for leg in range(1, 6):
+    x = (leg - 1) * 260
+    mos("pmos", f"MPT{leg}M", x, 360, 0.5, 0.45, f"sm{leg}", "stopb", "VDD", "VDD")
+    mos("pmos", f"MPT{leg}A", x + 130, 360, 0.5, 0.45, f"sa{leg}", "stopb", "VDD", "VDD")
+for leg in range(1, 5):
+    mos("nmos", f"MNT{leg}", (leg - 1) * 260, 500, 0.5, 0.45, f"sc{leg}", "stop", "VSS", "VSS")
+text(0, 300, "stop ties: with pbias and pcasc at VDD every source stack node sits between off devices,\nset by leakage alone, and gmin stepping fails on it. The sink stack nodes rest at VSS from both sides")
+
 open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "himosc_charge.sch"), "w").write(HEADER + "\n".join(lines) + "\n")
