@@ -140,10 +140,10 @@ text(60, 60, "clamp W/L=0.25: about 30 uA at 0.55 V, so vcap empties in well und
 inverter("XST", 1400, 360, "stop", "stopb")
 for leg in range(1, 6):
     x = (leg - 1) * 260
-    mos("pmos", f"MPT{leg}M", x, 360, 0.5, 0.45, f"sm{leg}", "stopb", "VDD", "VDD")
-    mos("pmos", f"MPT{leg}A", x + 130, 360, 0.5, 0.45, f"sa{leg}", "stopb", "VDD", "VDD")
+    mos("pmos", f"MPT{leg}M", x, 360, 0.5, 2, f"sm{leg}", "stopb", "VDD", "VDD")
+    mos("pmos", f"MPT{leg}A", x + 130, 360, 0.5, 2, f"sa{leg}", "stopb", "VDD", "VDD")
 for leg in range(1, 5):
-    mos("nmos", f"MNT{leg}", (leg - 1) * 260, 500, 0.5, 0.45, f"sc{leg}", "stop", "VSS", "VSS")
-text(0, 300, "stop ties: with pbias and pcasc at VDD every source stack node sits between off devices,\nset by leakage alone, and gmin stepping fails on it. The sink stack nodes rest at VSS from both sides")
+    mos("nmos", f"MNT{leg}", (leg - 1) * 260, 500, 0.5, 2, f"sc{leg}", "stop", "VSS", "VSS")
+text(0, 300, "stop ties: with pbias and pcasc at VDD every source stack node sits between off devices,\nset by leakage alone, and gmin stepping fails on it. The sink stack nodes rest at VSS from both sides.\n2 um long, so that they leak about 1 pA at 85 C while running, and the operating point with a mirror off still converges")
 
 open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "himosc_charge.sch"), "w").write(HEADER + "\n".join(lines) + "\n")
