@@ -3,7 +3,7 @@
 LEAVES := himosc_ctrl himosc_bias himosc_ladder himosc_follower \
           himosc_comparator himosc_charge himosc_tcap himosc_latch
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-DRAWN := himosc_tcap himosc_comparator
+DRAWN := himosc_tcap himosc_comparator himosc_charge
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
