@@ -247,8 +247,9 @@ set spined {}
 for {set c 0} {$c < 2 * $nrows} {incr c} {
   foreach net $channel($c) { lappend where($net) $c }
 }
-# Put vcap and dump on the spines next to the devices, to save wire capacitance.
-foreach net [concat {vcap dump} [lsort [array names where]]] {
+# Put vcap, dump and the sink steering nodes on the spines next to the devices. Each discharge
+# starts by pulling nc from dump up to vcap, so wire on nc takes charge from vcap like wire on vcap.
+foreach net [concat {vcap dump nc1 nc2 nc3 nc4} [lsort [array names where]]] {
   if {[llength $where($net)] > 1 && $net ni $spined} { lappend spined $net }
 }
 set k 0
