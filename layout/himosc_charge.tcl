@@ -259,6 +259,7 @@ foreach net $spined {
 }
 
 # draw stubs on Metal2, tracks on Metal3, spines on Metal2
+# Drain stubs start 0.2 um above the row base, inside the short Metal2 of the 0.5 um wide devices.
 for {set r 0} {$r < $nrows} {incr r} {
   foreach {c stubs direction} [list [expr {2 * $r}] $down($r) -1 [expr {2 * $r + 1}] $up($r) 1] {
     foreach {net x} $stubs {
