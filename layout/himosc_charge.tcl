@@ -247,9 +247,10 @@ set spined {}
 for {set c 0} {$c < 2 * $nrows} {incr c} {
   foreach net $channel($c) { lappend where($net) $c }
 }
-# Put vcap, dump and the sink steering nodes on the spines next to the devices. Each discharge
-# starts by pulling nc from dump up to vcap, so wire on nc takes charge from vcap like wire on vcap.
-foreach net [concat {vcap dump nc1 nc2 nc3 nc4} [lsort [array names where]]] {
+# Put vcap, dump and the sink steering nodes on the spines next to the devices, because each
+# discharge pulls nc from dump up to vcap. Wire on the steering gates slows their edges and raises
+# the frequency, so they follow, in two groups of one phase each to keep their mutual coupling low.
+foreach net [concat {vcap dump nc1 nc2 nc3 nc4 srcb1 snk1 srcbr snkr src1 snkb1 srcr snkbr} [lsort [array names where]]] {
   if {[llength $where($net)] > 1 && $net ni $spined} { lappend spined $net }
 }
 set k 0
