@@ -40,7 +40,7 @@ proc gate_pair {a b nand out middle} {
     [list [list n 1 0.45 $nand $a $middle] [list n 1 0.45 $middle $b VSS] [list n 1 0.45 VSS $nand $out]]]
 }
 
-# small rows: steering pairs and the vcap clamp first, to keep vcap short, then gates and stop ties
+# small rows: steering pairs and the vcap clamp first, to keep vcap short, then gates, clamps and stop ties
 set psmall {}
 set nsmall {}
 foreach leg {1 2 3 4} {
@@ -48,12 +48,13 @@ foreach leg {1 2 3 4} {
   lappend psmall [list p 1 0.45 vcap srcb$group sc$leg] [list p 1 0.45 sc$leg src$group VSS]
   lappend nsmall [list n 0.5 0.45 vcap snk$group nc$leg] [list n 0.5 0.45 nc$leg snkb$group dump]
 }
-lappend nsmall {n 1 4 vcap stop VSS} {n 1 4 dump stop VSS} {n 1 4 dref stop VSS}
+lappend nsmall {n 1 4 vcap stop VSS}
 foreach {a b nand out middle} {q VDD srcb1 src1 xs1m q rngb srcbr srcr xsrm qb VDD snkb1 snk1 xk1m qb rngb snkbr snkr xkrm} {
   lassign [gate_pair $a $b $nand $out $middle] p n
   set psmall [concat $psmall $p]
   set nsmall [concat $nsmall $n]
 }
+lappend nsmall {n 1 4 dump stop VSS} {n 1 4 dref stop VSS}
 lappend psmall {p 1 0.45 VDD stop stopb}
 lappend nsmall {n 1 0.45 VSS stop stopb}
 foreach leg {1 2 3 4 5} {
