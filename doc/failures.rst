@@ -251,3 +251,12 @@ The stacked bench loads had no operating point
 As stacks of two 10 um devices, the reference bench's loads found no operating point in the case
 with EN low at a steady supply. Cause: the stack nodes floated while stopped. Fix: the loads
 carry the stop ties of the cells they stand for.
+
+The drawn charge cell tripled the supply sensitivity
+----------------------------------------------------
+
+With the extracted charge cell in place of its schematic, the range A supply sensitivity at tt
+rose from 0.059 to 0.225 %/V and the nbias ripple from 0.095 to 0.244 mV. Cause: the eight
+steering gate nets carry 22 to 50 fF of drawn wire each, which the minimum 1/0.45 um gates drive
+slowly, so the switching instant moved with VDD. The schematic with only those capacitors added
+gave 0.282 %/V. Fix: the steering NAND gates and inverters are 3 um wide.

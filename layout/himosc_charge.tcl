@@ -36,8 +36,8 @@ proc cascode_row {kind rail gate in out spare} {
 # steering gate: a two-input NAND and its inverter, as {P devices} {N devices}
 proc gate_pair {a b nand out middle} {
   return [list \
-    [list [list p 1 0.45 VDD $a $nand] [list p 1 0.45 $nand $b VDD] [list p 1 0.45 VDD $nand $out]] \
-    [list [list n 1 0.45 $nand $a $middle] [list n 1 0.45 $middle $b VSS] [list n 1 0.45 VSS $nand $out]]]
+    [list [list p 3 0.45 VDD $a $nand] [list p 3 0.45 $nand $b VDD] [list p 3 0.45 VDD $nand $out]] \
+    [list [list n 3 0.45 $nand $a $middle] [list n 3 0.45 $middle $b VSS] [list n 3 0.45 VSS $nand $out]]]
 }
 
 # small rows: steering pairs and the vcap clamp first, to keep vcap short, then gates, clamps and stop ties

@@ -39,16 +39,21 @@ def text(x, y, words, size=0.2):
     lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
 
 
+# The steering gates drive 20 to 50 fF of drawn wire each. At 1 um their slow edges moved the
+# switching instant with VDD and tripled the supply sensitivity of the drawn cell.
+GATE_W = 3
+
+
 def nand(prefix, x, y, a, b, out):
-    mos("pmos", f"{prefix}P1", x, y, 1, 0.45, out, a, "VDD", "VDD")
-    mos("pmos", f"{prefix}P2", x + 130, y, 1, 0.45, out, b, "VDD", "VDD")
-    mos("nmos", f"{prefix}N1", x, y + 100, 1, 0.45, out, a, f"{prefix.lower()}m", "VSS")
-    mos("nmos", f"{prefix}N2", x, y + 200, 1, 0.45, f"{prefix.lower()}m", b, "VSS", "VSS")
+    mos("pmos", f"{prefix}P1", x, y, GATE_W, 0.45, out, a, "VDD", "VDD")
+    mos("pmos", f"{prefix}P2", x + 130, y, GATE_W, 0.45, out, b, "VDD", "VDD")
+    mos("nmos", f"{prefix}N1", x, y + 100, GATE_W, 0.45, out, a, f"{prefix.lower()}m", "VSS")
+    mos("nmos", f"{prefix}N2", x, y + 200, GATE_W, 0.45, f"{prefix.lower()}m", b, "VSS", "VSS")
 
 
-def inverter(prefix, x, y, a, out):
-    mos("pmos", f"{prefix}P", x, y, 1, 0.45, out, a, "VDD", "VDD")
-    mos("nmos", f"{prefix}N", x, y + 100, 1, 0.45, out, a, "VSS", "VSS")
+def inverter(prefix, x, y, a, out, w=GATE_W):
+    mos("pmos", f"{prefix}P", x, y, w, 0.45, out, a, "VDD", "VDD")
+    mos("nmos", f"{prefix}N", x, y + 100, w, 0.45, out, a, "VSS", "VSS")
 
 
 def source_unit(suffix, x, y, drain):
@@ -137,7 +142,7 @@ text(1460, 120, "hold dump and dref at VSS while stop, when only leakage would s
 text(60, 60, "clamp W/L=0.25: about 30 uA at 0.55 V, so vcap empties in well under 1 us while stop")
 
 # stop ties
-inverter("XST", 1400, 360, "stop", "stopb")
+inverter("XST", 1400, 360, "stop", "stopb", w=1)
 for leg in range(1, 6):
     x = (leg - 1) * 260
     mos("pmos", f"MPT{leg}M", x, 360, 0.5, 2, f"sm{leg}", "stopb", "VDD", "VDD")
