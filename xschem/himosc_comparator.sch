@@ -15,16 +15,15 @@ scale with the tail. 24 um2 for offset. Bulk on the
 common source: no body effect at 0.3 V inputs} 60 -430 0 0 0.18 0.18 {}
 T {mirror: W/L = 1 keeps the trip voltage
 low, 16 um2 for matching} 60 -40 0 0 0.18 0.18 {}
-T {pull-up: four 50 nA legs, half units as two 10 um halves.
-The half cascode keeps the unit drain within 0.3 V
-while x1 rests at VDD} 1120 -1060 0 0 0.18 0.18 {}
+T {pull-up: four 50 nA legs, half units as two 10 um halves,
+on the cell's own pbias_local and pcasc_local. The half
+cascode keeps the unit drain within 0.3 V while x1 rests high} 1120 -1060 0 0 0.18 0.18 {}
 T {MN3 small: its gate and Miller charge
 load o1, which sets the delay.
 MN4 cuts the inverter in stop} 1060 -260 0 0 0.18 0.18 {}
 T {MX clamp: takes the pull-up current once x1 is
-~0.3 V under VDD, so the mirrors stay saturated.
-Minimum square: a wide clamp opens the next
-inverter and kicks pcasc at every trip} 2050 -420 0 0 0.18 0.18 {}
+~0.3 V under VDD. Minimum square: a wide clamp
+opens the next inverter} 2050 -420 0 0 0.18 0.18 {}
 T {MP5 holds x1 high,
 so out low, in stop} 2260 -960 0 0 0.18 0.18 {}
 T {L = 1 um bounds crowbar
@@ -286,15 +285,15 @@ C {devices/lab_pin.sym} 1020 -840 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 -760 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 1020 -880 0 0 {name=l57 sig_type=std_logic lab=v1}
 C {devices/lab_wire.sym} 1020 -800 0 0 {name=l58 sig_type=std_logic lab=w1}
-C {devices/lab_pin.sym} 980 -920 0 0 {name=l59 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 980 -760 0 0 {name=l60 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 980 -920 0 0 {name=l59 sig_type=std_logic lab=pbias_local}
+C {devices/lab_pin.sym} 980 -760 0 0 {name=l60 sig_type=std_logic lab=pcasc_local}
 C {devices/lab_pin.sym} 1260 -920 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 -840 0 1 {name=l62 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 -760 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 1260 -880 0 0 {name=l64 sig_type=std_logic lab=v2}
 C {devices/lab_wire.sym} 1260 -800 0 0 {name=l65 sig_type=std_logic lab=w2}
-C {devices/lab_pin.sym} 1220 -920 0 0 {name=l66 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1220 -760 0 0 {name=l67 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 1220 -920 0 0 {name=l66 sig_type=std_logic lab=pbias_local}
+C {devices/lab_pin.sym} 1220 -760 0 0 {name=l67 sig_type=std_logic lab=pcasc_local}
 C {devices/lab_pin.sym} 1260 -660 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 -660 0 1 {name=l69 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 1260 -710 0 0 {name=l70 sig_type=std_logic lab=u2}
@@ -306,8 +305,8 @@ C {devices/lab_pin.sym} 1500 -840 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1500 -760 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 1500 -880 0 0 {name=l77 sig_type=std_logic lab=v3}
 C {devices/lab_wire.sym} 1500 -800 0 0 {name=l78 sig_type=std_logic lab=w3}
-C {devices/lab_pin.sym} 1460 -920 0 0 {name=l79 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1460 -760 0 0 {name=l80 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 1460 -920 0 0 {name=l79 sig_type=std_logic lab=pbias_local}
+C {devices/lab_pin.sym} 1460 -760 0 0 {name=l80 sig_type=std_logic lab=pcasc_local}
 C {devices/lab_pin.sym} 1500 -660 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 -660 0 1 {name=l82 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 1500 -710 0 0 {name=l83 sig_type=std_logic lab=u3}
@@ -319,8 +318,8 @@ C {devices/lab_pin.sym} 1740 -840 0 1 {name=l88 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1740 -760 0 1 {name=l89 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 1740 -880 0 0 {name=l90 sig_type=std_logic lab=v4}
 C {devices/lab_wire.sym} 1740 -800 0 0 {name=l91 sig_type=std_logic lab=w4}
-C {devices/lab_pin.sym} 1700 -920 0 0 {name=l92 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1700 -760 0 0 {name=l93 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 1700 -920 0 0 {name=l92 sig_type=std_logic lab=pbias_local}
+C {devices/lab_pin.sym} 1700 -760 0 0 {name=l93 sig_type=std_logic lab=pcasc_local}
 C {devices/lab_pin.sym} 1740 -660 0 1 {name=l94 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1860 -660 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 1740 -710 0 0 {name=l96 sig_type=std_logic lab=u4}
@@ -333,8 +332,72 @@ C {devices/lab_pin.sym} 1020 -80 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1020 -150 0 0 {name=l103 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 980 -80 0 0 {name=l104 sig_type=std_logic lab=stopb}
 C {devices/lab_pin.sym} 2020 -480 0 1 {name=l105 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1980 -480 0 0 {name=l106 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 1980 -480 0 0 {name=l106 sig_type=std_logic lab=pcasc_local}
 C {devices/lab_pin.sym} 2220 -920 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2180 -920 0 0 {name=l108 sig_type=std_logic lab=stopb}
 C {devices/lab_pin.sym} 2420 -480 0 1 {name=l109 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 -80 0 1 {name=l110 sig_type=std_logic lab=VSS}
+T {local bias: one pbias half unit into an NMOS mirror that feeds
+copies of pbias and pcasc for the pull-up legs and the clamp.
+x1 swings rail to rail and kicks these lines at every trip, so
+the kick stays in this cell and never reaches the shared pbias} 2780 -1100 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -920 0 0 {name=MR1A l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2820 -950 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2820 -890 0 1 {name=l112 sig_type=std_logic lab=r1}
+C {devices/lab_pin.sym} 2780 -920 0 0 {name=l113 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2820 -920 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -840 0 0 {name=MR1B l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2820 -870 0 1 {name=l115 sig_type=std_logic lab=r1}
+C {devices/lab_pin.sym} 2820 -810 0 1 {name=l116 sig_type=std_logic lab=r2}
+C {devices/lab_pin.sym} 2780 -840 0 0 {name=l117 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2820 -840 0 1 {name=l118 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -760 0 0 {name=MRC l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2820 -790 0 1 {name=l119 sig_type=std_logic lab=r2}
+C {devices/lab_pin.sym} 2820 -730 0 1 {name=l120 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 2780 -760 0 0 {name=l121 sig_type=std_logic lab=pcasc}
+C {devices/lab_pin.sym} 2820 -760 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -80 0 0 {name=MNR l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2820 -110 0 1 {name=l123 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 2820 -50 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2780 -80 0 0 {name=l125 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 2820 -80 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -80 0 0 {name=MNB l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3020 -110 0 1 {name=l127 sig_type=std_logic lab=pbias_local}
+C {devices/lab_pin.sym} 3020 -50 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2980 -80 0 0 {name=l129 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 3020 -80 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -80 0 0 {name=MND l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3220 -110 0 1 {name=l131 sig_type=std_logic lab=pcasc_local}
+C {devices/lab_pin.sym} 3220 -50 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3180 -80 0 0 {name=l133 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 3220 -80 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -920 0 0 {name=MBA l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3020 -950 0 1 {name=l135 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3020 -890 0 1 {name=l136 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 2980 -920 0 0 {name=l137 sig_type=std_logic lab=pbias_local}
+C {devices/lab_pin.sym} 3020 -920 0 1 {name=l138 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -840 0 0 {name=MBB l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3020 -870 0 1 {name=l139 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 3020 -810 0 1 {name=l140 sig_type=std_logic lab=pbias_local}
+C {devices/lab_pin.sym} 2980 -840 0 0 {name=l141 sig_type=std_logic lab=pbias_local}
+C {devices/lab_pin.sym} 3020 -840 0 1 {name=l142 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -920 0 0 {name=MDA l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3220 -950 0 1 {name=l143 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3220 -890 0 1 {name=l144 sig_type=std_logic lab=k1}
+C {devices/lab_pin.sym} 3180 -920 0 0 {name=l145 sig_type=std_logic lab=pcasc_local}
+C {devices/lab_pin.sym} 3220 -920 0 1 {name=l146 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -840 0 0 {name=MDB l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3220 -870 0 1 {name=l147 sig_type=std_logic lab=k1}
+C {devices/lab_pin.sym} 3220 -810 0 1 {name=l148 sig_type=std_logic lab=pcasc_local}
+C {devices/lab_pin.sym} 3180 -840 0 0 {name=l149 sig_type=std_logic lab=pcasc_local}
+C {devices/lab_pin.sym} 3220 -840 0 1 {name=l150 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -920 0 0 {name=MP7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3420 -950 0 1 {name=l151 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3420 -890 0 1 {name=l152 sig_type=std_logic lab=pbias_local}
+C {devices/lab_pin.sym} 3380 -920 0 0 {name=l153 sig_type=std_logic lab=stopb}
+C {devices/lab_pin.sym} 3420 -920 0 1 {name=l154 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -760 0 0 {name=MP8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3420 -790 0 1 {name=l155 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3420 -730 0 1 {name=l156 sig_type=std_logic lab=pcasc_local}
+C {devices/lab_pin.sym} 3380 -760 0 0 {name=l157 sig_type=std_logic lab=stopb}
+C {devices/lab_pin.sym} 3420 -760 0 1 {name=l158 sig_type=std_logic lab=VDD}
