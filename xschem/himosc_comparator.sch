@@ -401,3 +401,66 @@ C {devices/lab_pin.sym} 3420 -790 0 1 {name=l155 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3420 -730 0 1 {name=l156 sig_type=std_logic lab=pcasc_local}
 C {devices/lab_pin.sym} 3380 -760 0 0 {name=l157 sig_type=std_logic lab=stopb}
 C {devices/lab_pin.sym} 3420 -760 0 1 {name=l158 sig_type=std_logic lab=VDD}
+T {stop ties: with stopb low, stop_local holds the tail at VSS and
+the cascode sources of every pbias leg rise to VDD, so no node
+is left between two off devices for the stopped operating point} 3580 -1100 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -920 0 0 {name=MP9 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3620 -950 0 1 {name=l159 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3620 -890 0 1 {name=l160 sig_type=std_logic lab=stop_local}
+C {devices/lab_pin.sym} 3580 -920 0 0 {name=l161 sig_type=std_logic lab=stopb}
+C {devices/lab_pin.sym} 3620 -920 0 1 {name=l162 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -80 0 0 {name=MN6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3620 -110 0 1 {name=l163 sig_type=std_logic lab=stop_local}
+C {devices/lab_pin.sym} 3620 -50 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3580 -80 0 0 {name=l165 sig_type=std_logic lab=stopb}
+C {devices/lab_pin.sym} 3620 -80 0 1 {name=l166 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 -80 0 0 {name=MN7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3820 -110 0 1 {name=l167 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 3820 -50 0 1 {name=l168 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3780 -80 0 0 {name=l169 sig_type=std_logic lab=stop_local}
+C {devices/lab_pin.sym} 3820 -80 0 1 {name=l170 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -920 0 0 {name=MP10 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3820 -950 0 1 {name=l171 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3820 -890 0 1 {name=l172 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 3780 -920 0 0 {name=l173 sig_type=std_logic lab=stopb}
+C {devices/lab_pin.sym} 3820 -920 0 1 {name=l174 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -920 0 0 {name=MP11 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 4020 -950 0 1 {name=l175 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4020 -890 0 1 {name=l176 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 3980 -920 0 0 {name=l177 sig_type=std_logic lab=stopb}
+C {devices/lab_pin.sym} 4020 -920 0 1 {name=l178 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -920 0 0 {name=MP12 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 4220 -950 0 1 {name=l179 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4220 -890 0 1 {name=l180 sig_type=std_logic lab=t3}
+C {devices/lab_pin.sym} 4180 -920 0 0 {name=l181 sig_type=std_logic lab=stopb}
+C {devices/lab_pin.sym} 4220 -920 0 1 {name=l182 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -920 0 0 {name=MP13 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 4420 -950 0 1 {name=l183 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4420 -890 0 1 {name=l184 sig_type=std_logic lab=t4}
+C {devices/lab_pin.sym} 4380 -920 0 0 {name=l185 sig_type=std_logic lab=stopb}
+C {devices/lab_pin.sym} 4420 -920 0 1 {name=l186 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -760 0 0 {name=MP14 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3820 -790 0 1 {name=l187 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3820 -730 0 1 {name=l188 sig_type=std_logic lab=w1}
+C {devices/lab_pin.sym} 3780 -760 0 0 {name=l189 sig_type=std_logic lab=stopb}
+C {devices/lab_pin.sym} 3820 -760 0 1 {name=l190 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -760 0 0 {name=MP15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 4020 -790 0 1 {name=l191 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4020 -730 0 1 {name=l192 sig_type=std_logic lab=w2}
+C {devices/lab_pin.sym} 3980 -760 0 0 {name=l193 sig_type=std_logic lab=stopb}
+C {devices/lab_pin.sym} 4020 -760 0 1 {name=l194 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -760 0 0 {name=MP16 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 4220 -790 0 1 {name=l195 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4220 -730 0 1 {name=l196 sig_type=std_logic lab=w3}
+C {devices/lab_pin.sym} 4180 -760 0 0 {name=l197 sig_type=std_logic lab=stopb}
+C {devices/lab_pin.sym} 4220 -760 0 1 {name=l198 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -760 0 0 {name=MP17 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 4420 -790 0 1 {name=l199 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4420 -730 0 1 {name=l200 sig_type=std_logic lab=w4}
+C {devices/lab_pin.sym} 4380 -760 0 0 {name=l201 sig_type=std_logic lab=stopb}
+C {devices/lab_pin.sym} 4420 -760 0 1 {name=l202 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -600 0 0 {name=MP18 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3420 -630 0 1 {name=l203 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3420 -570 0 1 {name=l204 sig_type=std_logic lab=r2}
+C {devices/lab_pin.sym} 3380 -600 0 0 {name=l205 sig_type=std_logic lab=stopb}
+C {devices/lab_pin.sym} 3420 -600 0 1 {name=l206 sig_type=std_logic lab=VDD}
