@@ -1,6 +1,7 @@
 comparator delay
 .include ../build/netlist/himosc_comparator.spice
 .include ../build/netlist/himosc_latch.spice
+.include ../spice/himosc_comparator_well.spice
 
 * bias fixture, unit diode and a long low-voltage cascode diode, as in himosc_bias
 .subckt bias_fixture pbias pcasc vdd
@@ -49,10 +50,16 @@ xbias_ha pbias_ha pcasc_ha vdd bias_fixture
 xbias_la pbias_la pcasc_la vdd bias_fixture
 xbias_hb pbias_hb pcasc_hb vdd bias_fixture
 xbias_lb pbias_lb pcasc_lb vdd bias_fixture
-xcmp_ha inp_ha inn_ha out_ha pbias_ha pcasc_ha rng_a rngb_a stopb sup_ha 0 himosc_comparator
-xcmp_la inp_la inn_la out_la pbias_la pcasc_la rng_a rngb_a stopb sup_la 0 himosc_comparator
-xcmp_hb inp_hb inn_hb out_hb pbias_hb pcasc_hb rng_b rngb_b stopb sup_hb 0 himosc_comparator
-xcmp_lb inp_lb inn_lb out_lb pbias_lb pcasc_lb rng_b rngb_b stopb sup_lb 0 himosc_comparator
+xcmp_ha inp_ha inn_ha out_ha pbias_ha pcasc_ha rng_a rngb_a stopb tail_ha sup_ha 0 himosc_comparator
+xcmp_la inp_la inn_la out_la pbias_la pcasc_la rng_a rngb_a stopb tail_la sup_la 0 himosc_comparator
+xcmp_hb inp_hb inn_hb out_hb pbias_hb pcasc_hb rng_b rngb_b stopb tail_hb sup_hb 0 himosc_comparator
+xcmp_lb inp_lb inn_lb out_lb pbias_lb pcasc_lb rng_b rngb_b stopb tail_lb sup_lb 0 himosc_comparator
+
+* the input pair's well junction, an estimate that neither the models nor the extraction hold
+xwell_ha tail_ha 0 himosc_comparator_well
+xwell_la tail_la 0 himosc_comparator_well
+xwell_hb tail_hb 0 himosc_comparator_well
+xwell_lb tail_lb 0 himosc_comparator_well
 
 * load H with a latch R input and L with an S input
 xlat_ha 0 out_ha 0 0 q_ha qb_ha clk_ha vdd 0 himosc_latch

@@ -1,5 +1,7 @@
 * follower_ac: loop gain of each threshold follower with its comparator load
 
+.include ../spice/himosc_comparator_well.spice
+
 .param vdd=3.0 vref=1.2
 vsupply VDD 0 {vdd}
 vref_src vref_in 0 {vref}
@@ -29,8 +31,10 @@ cbreak_l ac_l fbl 1
 vac_l ac_l 0 dc 0 ac 0
 
 * loads: each comparator input and its wiring
-xcmph vcap vth rst pbias pcasc rng rngb stopb VDD 0 himosc_comparator
-xcmpl vtl vcap set pbias pcasc rng rngb stopb VDD 0 himosc_comparator
+xcmph vcap vth rst pbias pcasc rng rngb stopb tail_h VDD 0 himosc_comparator
+xcmpl vtl vcap set pbias pcasc rng rngb stopb tail_l VDD 0 himosc_comparator
+xwell_h tail_h 0 himosc_comparator_well
+xwell_l tail_l 0 himosc_comparator_well
 cw_vth vth 0 30f
 cw_vtl vtl 0 30f
 cw_rst rst 0 10f

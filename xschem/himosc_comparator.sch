@@ -179,6 +179,7 @@ C {devices/iopin.sym} -140 -740 0 1 {name=p5 lab=pcasc}
 C {devices/iopin.sym} -140 -710 0 1 {name=p6 lab=rng}
 C {devices/iopin.sym} -140 -680 0 1 {name=p7 lab=rngb}
 C {devices/iopin.sym} -140 -650 0 1 {name=p8 lab=stopb}
+C {devices/iopin.sym} -140 -620 0 1 {name=p11 lab=tail}
 C {devices/iopin.sym} -160 -1000 0 1 {name=p9 lab=VDD}
 C {devices/iopin.sym} -160 0 0 1 {name=p10 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -920 0 0 {name=MT1A l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -35,6 +35,9 @@ T {rngb} -55 15 0 0 0.15 0.15 {}
 L 4 -60 40 -80 40 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=stopb dir=inout}
 T {stopb} -55 35 0 0 0.15 0.15 {}
+L 4 60 80 80 80 {}
+B 5 77.5 77.5 82.5 82.5 {name=tail dir=inout}
+T {tail} 55 75 0 1 0.15 0.15 {}
 L 4 -60 60 -80 60 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=VDD dir=inout}
 T {VDD} -55 55 0 0 0.15 0.15 {}
