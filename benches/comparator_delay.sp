@@ -61,11 +61,17 @@ xwell_la tail_la 0 himosc_comparator_well
 xwell_hb tail_hb 0 himosc_comparator_well
 xwell_lb tail_lb 0 himosc_comparator_well
 
+* Set the H latches and reset the L latches at the operating point, then release them, so that
+* each comparator drives a latch in the state it meets in the loop. With S and R both low from the
+* start the latches were bistable, and the operating point at ss_cold needed the transient fallback.
+vset_h set_h 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)
+vreset_l reset_l 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)
+
 * load H with a latch R input and L with an S input
-xlat_ha 0 out_ha 0 0 q_ha qb_ha clk_ha vdd 0 himosc_latch
-xlat_la out_la 0 0 0 q_la qb_la clk_la vdd 0 himosc_latch
-xlat_hb 0 out_hb 0 0 q_hb qb_hb clk_hb vdd 0 himosc_latch
-xlat_lb out_lb 0 0 0 q_lb qb_lb clk_lb vdd 0 himosc_latch
+xlat_ha set_h out_ha 0 0 q_ha qb_ha clk_ha vdd 0 himosc_latch
+xlat_la out_la reset_l 0 0 q_la qb_la clk_la vdd 0 himosc_latch
+xlat_hb set_h out_hb 0 0 q_hb qb_hb clk_hb vdd 0 himosc_latch
+xlat_lb out_lb reset_l 0 0 q_lb qb_lb clk_lb vdd 0 himosc_latch
 cq_ha q_ha 0 30f
 cqb_ha qb_ha 0 30f
 cclk_ha clk_ha 0 50f
