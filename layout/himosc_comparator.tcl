@@ -14,31 +14,45 @@ set rows {
   {VSS ptap {
     {n 1 1 out x1 VSS} {n 1 0.45 VSS stopb f1} {n 1 0.45 f1 o1 x1}
     {n 2 4 VSS VSS VSS} {n 2 4 d1 d1 VSS} {n 2 4 VSS d1 o1} {n 2 4 o1 d1 VSS} {n 2 4 VSS d1 d1} {n 2 4 VSS VSS VSS}
+    {n 2 4 nlocal nlocal VSS} {n 2 4 VSS nlocal pbias_local} {n 2 4 pcasc_local nlocal VSS}
+    {n 0.5 0.45 VSS stopb stop_local} {n 0.5 0.45 tail stop_local VSS}
   }}
   {tail ntap {
     {p 10 1.2 tail tail tail} {p 10 1.2 d1 inp tail} {p 10 1.2 tail inn o1} {p 10 1.2 o1 inn tail} {p 10 1.2 tail inp d1} {p 10 1.2 tail tail tail}
   }}
   {VDD ntap {
-    {p 1 1 out x1 VDD} {p 1 0.45 x1 stopb VDD} {p 1 1 x1 pcasc VSS} {p 1 2 x1 pcasc w1}
-    {p 1 0.45 x1 rng u2} {p 1 2 u2 pcasc w2} {p 1 0.45 u2 rngb VSS}
-    {p 1 0.45 x1 rng u3} {p 1 2 u3 pcasc w3} {p 1 0.45 u3 rngb VSS}
-    {p 1 0.45 x1 rng u4} {p 1 2 u4 pcasc w4} {p 1 0.45 u4 rngb VSS}
-    {p 1 10 w1 pbias v1} {p 1 10 v1 pbias VDD}
+    {p 1 1 out x1 VDD} {p 1 0.45 x1 stopb VDD} {p 1 1 x1 pcasc_local VSS} {p 1 2 x1 pcasc_local w1}
+    {p 1 0.45 x1 rng u2} {p 1 2 u2 pcasc_local w2} {p 1 0.45 u2 rngb VSS}
+    {p 1 0.45 x1 rng u3} {p 1 2 u3 pcasc_local w3} {p 1 0.45 u3 rngb VSS}
+    {p 1 0.45 x1 rng u4} {p 1 2 u4 pcasc_local w4} {p 1 0.45 u4 rngb VSS}
+    {p 1 10 w1 pbias_local v1} {p 1 10 v1 pbias_local VDD}
   }}
   {VDD ntap {
-    {p 1 10 w2 pbias v2} {p 1 10 v2 pbias VDD} {p 1 10 w3 pbias v3} {p 1 10 v3 pbias VDD}
-    {p 1 10 w4 pbias v4} {p 1 10 v4 pbias VDD}
+    {p 0.5 0.45 w1 stopb VDD} {p 0.5 0.45 VDD stopb w2}
+    {p 1 10 w2 pbias_local v2} {p 1 10 v2 pbias_local VDD} {p 1 10 w3 pbias_local v3} {p 1 10 v3 pbias_local VDD}
+    {p 1 10 w4 pbias_local v4} {p 1 10 v4 pbias_local VDD}
+    {p 0.5 0.45 w3 stopb VDD} {p 0.5 0.45 VDD stopb w4}
   }}
   {VDD ntap {
+    {p 0.5 0.45 t1 stopb VDD}
     {p 2 10 VDD pbias m1} {p 2 10 m1 pbias t1} {p 2 2 t1 pcasc tail}
     {p 2 10 VDD pbias m2} {p 2 10 m2 pbias t2} {p 2 2 t2 pcasc c2} {p 1 0.45 c2 rng tail} {p 1 0.45 c2 rngb VSS}
+    {p 0.5 0.45 VDD stopb t2}
   }}
   {VDD ntap {
+    {p 0.5 0.45 t3 stopb VDD}
     {p 2 10 VDD pbias m3} {p 2 10 m3 pbias t3} {p 2 2 t3 pcasc c3} {p 1 0.45 c3 rng tail} {p 1 0.45 c3 rngb VSS}
     {p 2 10 VDD pbias m4} {p 2 10 m4 pbias t4} {p 2 2 t4 pcasc c4} {p 1 0.45 c4 rng tail} {p 1 0.45 c4 rngb VSS}
+    {p 0.5 0.45 VDD stopb t4}
+  }}
+  {VDD ntap {
+    {p 1 10 VDD pbias r1} {p 1 10 r1 pbias r2} {p 1 2 r2 pcasc nlocal} {p 0.5 0.45 VDD stopb r2}
+    {p 1 10 VDD pbias_local b1} {p 1 10 b1 pbias_local pbias_local} {p 0.5 0.45 VDD stopb pbias_local}
+    {p 0.5 10 VDD pcasc_local k1} {p 0.5 10 k1 pcasc_local pcasc_local} {p 0.5 0.45 VDD stopb pcasc_local}
+    {p 0.5 0.45 VDD stopb stop_local}
   }}
 }
-set ports {inp inn out pbias pcasc rng rngb stopb VDD VSS}
+set ports {inp inn out pbias pcasc rng rngb stopb tail VDD VSS}
 
 # pitches (um)
 set gap 1.5
@@ -117,6 +131,7 @@ foreach row $rows {
   set up($r) {}
   set down($r) {}
   set bridges($r) {}
+  set narrow($r) {}
   set height($r) 0
   set centres($r) {}
   foreach device [lindex $row 2] {
@@ -128,13 +143,16 @@ foreach row $rows {
     # join a two-terminal net between neighbours on Metal1, without a stub
     if {$previous ne {} && [lindex $previous 0] eq $left} {
       lappend bridges($r) [lindex $previous 1] [expr {$xc - $half}]
+      if {min($w, [lindex $previous 2]) < 1} {
+        lappend narrow($r) [lindex $previous 1] [expr {$xc - $half}]
+      }
     } else {
       lappend up($r) $left [expr {$xc - $half}]
     }
     lappend down($r) $gate [expr {$xc - 0.15}]
     set follower [lindex [lindex $row 2] [expr {[llength $centres($r)]}]]
     if {$follower ne {} && [lindex $follower 3] eq $right && ($uses($right) == 2 || $right eq $riser)} {
-      set previous [list $right [expr {$xc + $half}]]
+      set previous [list $right [expr {$xc + $half}] $w]
     } else {
       set previous {}
       lappend up($r) $right [expr {$xc + $half - 0.3}]
@@ -220,6 +238,10 @@ for {set r 0} {$r < $nrows} {incr r} {
   foreach {x0 x1} $bridges($r) {
     rect metal1 [expr {$x0 - 0.3}] [expr {$base($r) + 0.2}] [expr {$x1 + 0.3}] [expr {$base($r) + 0.5}]
   }
+  # Repeat a bridge on Metal2 where a device is under 1 um wide, whose own Metal2 is below M2.d.
+  foreach {x0 x1} $narrow($r) {
+    rect metal2 [expr {$x0 - 0.3}] [expr {$base($r) + 0.2}] [expr {$x1 + 0.3}] [expr {$base($r) + 0.5}]
+  }
 }
 
 # find which nets need a spine: those on more than one half channel
@@ -238,12 +260,14 @@ foreach net $spined {
 }
 
 # draw stubs on Metal2, tracks on Metal3, spines on Metal2
+# A drain or source stub starts 0.2 um into the device, because on a 0.5 um wide device the
+# generator's Metal2 stops 0.03 um under the top of the diffusion.
 for {set r 0} {$r < $nrows} {incr r} {
   foreach {c stubs direction} [list [expr {2 * $r}] $down($r) -1 [expr {2 * $r + 1}] $up($r) 1] {
     foreach {net x} $stubs {
       set yt $ytrack($c,$net)
       if {$direction > 0} {
-        rect metal2 $x [expr {$base($r) + 0.5}] [expr {$x + $stub}] [expr {$yt + $track}]
+        rect metal2 $x [expr {$base($r) + 0.2}] [expr {$x + $stub}] [expr {$yt + $track}]
       } else {
         set y1 [expr {$base($r) - 0.3}]
         if {$x == $tie_x($r)} { set y1 [expr {$base($r) - 1.35}] }
