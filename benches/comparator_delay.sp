@@ -1,6 +1,7 @@
 comparator delay
 .include ../build/netlist/himosc_comparator.spice
 .include ../build/netlist/himosc_latch.spice
+.include ../spice/himosc_comparator_well.spice
 
 * bias fixture, unit diode and a long low-voltage cascode diode, as in himosc_bias
 .subckt bias_fixture pbias pcasc vdd
@@ -49,16 +50,28 @@ xbias_ha pbias_ha pcasc_ha vdd bias_fixture
 xbias_la pbias_la pcasc_la vdd bias_fixture
 xbias_hb pbias_hb pcasc_hb vdd bias_fixture
 xbias_lb pbias_lb pcasc_lb vdd bias_fixture
-xcmp_ha inp_ha inn_ha out_ha pbias_ha pcasc_ha rng_a rngb_a stopb sup_ha 0 himosc_comparator
-xcmp_la inp_la inn_la out_la pbias_la pcasc_la rng_a rngb_a stopb sup_la 0 himosc_comparator
-xcmp_hb inp_hb inn_hb out_hb pbias_hb pcasc_hb rng_b rngb_b stopb sup_hb 0 himosc_comparator
-xcmp_lb inp_lb inn_lb out_lb pbias_lb pcasc_lb rng_b rngb_b stopb sup_lb 0 himosc_comparator
+xcmp_ha inp_ha inn_ha out_ha pbias_ha pcasc_ha rng_a rngb_a stopb tail_ha sup_ha 0 himosc_comparator
+xcmp_la inp_la inn_la out_la pbias_la pcasc_la rng_a rngb_a stopb tail_la sup_la 0 himosc_comparator
+xcmp_hb inp_hb inn_hb out_hb pbias_hb pcasc_hb rng_b rngb_b stopb tail_hb sup_hb 0 himosc_comparator
+xcmp_lb inp_lb inn_lb out_lb pbias_lb pcasc_lb rng_b rngb_b stopb tail_lb sup_lb 0 himosc_comparator
+
+* the input pair's well junction, an estimate that neither the models nor the extraction hold
+xwell_ha tail_ha 0 himosc_comparator_well
+xwell_la tail_la 0 himosc_comparator_well
+xwell_hb tail_hb 0 himosc_comparator_well
+xwell_lb tail_lb 0 himosc_comparator_well
+
+* Set the H latches and reset the L latches at the operating point, then release them, so that
+* each comparator drives a latch in the state it meets in the loop. With S and R both low from the
+* start the latches were bistable, and the operating point at ss_cold needed the transient fallback.
+vset_h set_h 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)
+vreset_l reset_l 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)
 
 * load H with a latch R input and L with an S input
-xlat_ha 0 out_ha 0 0 q_ha qb_ha clk_ha vdd 0 himosc_latch
-xlat_la out_la 0 0 0 q_la qb_la clk_la vdd 0 himosc_latch
-xlat_hb 0 out_hb 0 0 q_hb qb_hb clk_hb vdd 0 himosc_latch
-xlat_lb out_lb 0 0 0 q_lb qb_lb clk_lb vdd 0 himosc_latch
+xlat_ha set_h out_ha 0 0 q_ha qb_ha clk_ha vdd 0 himosc_latch
+xlat_la out_la reset_l 0 0 q_la qb_la clk_la vdd 0 himosc_latch
+xlat_hb set_h out_hb 0 0 q_hb qb_hb clk_hb vdd 0 himosc_latch
+xlat_lb out_lb reset_l 0 0 q_lb qb_lb clk_lb vdd 0 himosc_latch
 cq_ha q_ha 0 30f
 cqb_ha qb_ha 0 30f
 cclk_ha clk_ha 0 50f
