@@ -117,7 +117,8 @@ def shortest_period(rises, settled):
 
 def freq_a(folder, vdd, count=4, count_b=2):
     """Range A frequency, duty, currents, bias line ripple and the shortest period after EN, then the ratio to range B."""
-    time, wave = read_columns(os.path.join(folder, "freq_a.txt"), ["clk", "idd", "iref", *RIPPLE_NODES, "range"])
+    time, wave = read_columns(os.path.join(folder, "freq_a.txt"),
+                              ["clk", "idd", "iref", *RIPPLE_NODES, "vdd", "range"])
     rises, falls = edges(time, wave["clk"], vdd)
     spans = split_by_level(time, wave["range"], vdd)
     if len(spans) != 2 or spans[0][2] or not spans[1][2]:
@@ -130,8 +131,14 @@ def freq_a(folder, vdd, count=4, count_b=2):
              fmt("iref_ua", -1e6 * average(time, wave["iref"], start, stop)),
              fmt("min_period_ratio", shortest_period(rises_a, (stop - start) / count))]
 
-    # ripple in mV, and the worse of the two mirror lines
-    ripple = {node: 1e3 * peak_to_peak(time, wave[node], start, stop) for node in RIPPLE_NODES}
+    # Take the ripple over the last half of the measured periods, after the reference has settled,
+    # and pbias against VDD, the gate drive of the PMOS mirrors, so that the fixture's supply droop
+    # at a CLK edge does not count.
+    measured = rises_a[(rises_a >= start) & (rises_a <= stop)]
+    settled_start = measured[count // 2]
+    lines_mv = {node: wave[node] for node in RIPPLE_NODES}
+    lines_mv["pbias"] = wave["vdd"] - wave["pbias"]
+    ripple = {node: 1e3 * peak_to_peak(time, lines_mv[node], settled_start, stop) for node in RIPPLE_NODES}
     lines += [fmt(f"ripple_{node}_mv", ripple[node]) for node in RIPPLE_NODES]
     lines.append(fmt("ripple_bias_mv", max(ripple["pbias"], ripple["nbias"])))
 

@@ -5,7 +5,7 @@
 .csparam vhalf={vdd/2}
 vsupply vdd_src 0 {vdd}
 
-.save v(CLK) i(vsupply) i(vref) v(xdut.pbias) v(xdut.nbias) v(xdut.vth) v(xdut.vtl) v(RANGE)
+.save v(CLK) i(vsupply) i(vref) v(xdut.pbias) v(xdut.nbias) v(xdut.vth) v(xdut.vtl) v(VDD) v(RANGE)
 .control
 set num_threads=1
 
@@ -44,6 +44,6 @@ while now < 390u
   stop when time = $stop_time
   resume
 end
-wrdata freq_a.txt v(CLK) i(vsupply) i(vref) v(xdut.pbias) v(xdut.nbias) v(xdut.vth) v(xdut.vtl) v(RANGE)
+wrdata freq_a.txt v(CLK) i(vsupply) i(vref) v(xdut.pbias) v(xdut.nbias) v(xdut.vth) v(xdut.vtl) v(VDD) v(RANGE)
 .endc
 .end

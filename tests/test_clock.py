@@ -38,7 +38,7 @@ def write_freq_a(path, time, clk, idd=None, iref=None, lines=None, period_b=40e-
     zero = np.zeros_like(time)
     lines = lines or {}
     nodes = [lines.get(node, zero + level) for node, level in zip(clock.RIPPLE_NODES, (2.0, 0.7, 0.7, 0.4))]
-    vectors = [clk, zero if idd is None else idd, zero if iref is None else iref, *nodes]
+    vectors = [clk, zero if idd is None else idd, zero if iref is None else iref, *nodes, lines.get("vdd", zero + VDD)]
 
     # switch to range B after the last sample, each other vector holding its last value
     step = time[1] - time[0]
@@ -80,13 +80,13 @@ def test_freq_a_too_few_periods(tmp_path):
         clock.freq_a(str(tmp_path), VDD)
 
 
-# ripple counts only the measured periods, each line on its own
+# ripple counts only the last two measured periods, each line on its own
 def test_freq_a_ripple(tmp_path):
     time = grid(120e-6)
     clk = square(time, 10e-6, 0.5, start=5e-6)
     start = 55e-6
     pbias = 2.0 + 1e-3 * np.sin(2 * np.pi * time / 10e-6)
-    nbias = 0.7 + np.where((time > start + 12e-6) & (time < start + 13e-6), 3e-3, 0.0)
+    nbias = 0.7 + np.where((time > start + 22e-6) & (time < start + 23e-6), 3e-3, 0.0)
     vth = 0.7 + np.where(time < 20e-6, 0.05, 0.0)
     vtl = 0.4 - np.where((time > start + 31e-6) & (time < start + 32e-6), 0.5e-3, 0.0)
     write_freq_a(tmp_path, time, clk, lines={"pbias": pbias, "nbias": nbias, "vth": vth, "vtl": vtl})
@@ -96,6 +96,20 @@ def test_freq_a_ripple(tmp_path):
     assert float(values["ripple_vth_mv"]) == pytest.approx(0.0, abs=1e-9)
     assert float(values["ripple_vtl_mv"]) == pytest.approx(0.5, rel=1e-3)
     assert float(values["ripple_bias_mv"]) == pytest.approx(3.0, rel=1e-3)
+
+
+# settling in the first measured periods and a supply droop that pbias follows are no ripple
+def test_freq_a_ripple_ignores_settling_and_droop(tmp_path):
+    time = grid(120e-6)
+    clk = square(time, 10e-6, 0.5, start=5e-6)
+    droop = np.where(np.mod(time - 5e-6, 10e-6) < 20e-9, -0.4e-3, 0.0)
+    vdd = VDD + droop
+    pbias = 2.0 + droop + 0.5e-3 * np.exp(-(time - 55e-6) / 3e-6) * (time > 55e-6)
+    nbias = 0.7 + np.where((time > 60e-6) & (time < 61e-6), 2e-3, 0.0)
+    write_freq_a(tmp_path, time, clk, lines={"pbias": pbias, "nbias": nbias, "vdd": vdd})
+    values = dict(line.split(" = ") for line in clock.freq_a(str(tmp_path), VDD))
+    assert float(values["ripple_pbias_mv"]) < 0.002
+    assert float(values["ripple_nbias_mv"]) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_missing_file(tmp_path):
