@@ -218,9 +218,10 @@ simulated nothing.
      - medium
      - Recentre the ratio (leg 1 about 2% weaker in source and sink) and double the sink mirror
        area.
-     - ``freq_a`` with 30 fixed-seed mismatch samples at tt, each ending in one switch to range B (row ``ratio_mismatch``), ``range``
-       at every corner
-     - see ``signoff/pending``
+     - ``freq_a`` with 30 fixed-seed mismatch samples at tt, each ending in one switch to range
+       B (row ``ratio_mismatch``), ``range`` at every corner
+     - leg 1 is 2.5% weaker (row ``ratio_src_ba`` of the charge cell); the sink mirror area is
+       unchanged
 
 Checked and found sound: the ladder current (0.94 uA at res bcs and -20 C, under the 1 uA port
 limit), the comparator and follower input headroom at ss, 2.7 V, -20 C (0.76 V against 1.5 V),
@@ -230,3 +231,91 @@ period, not following VDD), the well junction estimate (0.207 to 0.224 pF from -
 against the fixed 0.23 pF), the mismatch row (about 1.7% sigma in range A), supply current,
 start-up (about 170 us at ss, 2.7 V, 85 C), the V_TH kick (recovered 0.3 us after a trip, long
 before the next crossing), and the stop and EN sequences.
+
+Review of the second round of changes
+-------------------------------------
+
+One reviewer who had no part in the changes read the specification, the plan and a description
+of the changes with the changed netlists (the supply detector that starts the hold-off timer, the
+comparators' local copies of pbias and pcasc, the stop ties in every cell, the comparator tail
+well and its estimate, the 3 um steering gates, and the ratio and ripple measurements in
+``freq_a``), worked the cases below by hand with device figures of its own that it marked as
+rough, and simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 28 25 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 22
+     - The detector does not re-assert on a brown-out: once released it holds down to about
+       1 V. A dip to 1.2 V for 50 us can let the reference collapse, and on recovery the start-up
+       kick fires with the latch free, the first cut's fast clock.
+     - medium
+     - Bounded hysteresis in the detector (re-assert 100 to 200 mV under release), and let
+       supply_low re-arm the kick; or a datasheet rule that EN must be toggled after a dip.
+     - a brown-out bench: dips to 2.0, 1.5, 1.3, 1.2 and 1.1 V for 50 us and 1 ms, at tt,
+       ss_cold and ff_hot, both ranges
+     - open (``brownout``)
+   * - 23
+     - With EN tied high the kick is armed only by the supply's slope through MP13: 0.31 nA on a
+       1 ms ramp, 3 pA on a 100 ms one, against MN16's off-current of a few pA at 85 C, so a slow
+       ramp can leave the reference off after the timer has freed the latch.
+     - medium
+     - A weak PMOS pull-up on ``kick`` while supply_low is high, overridden by MN16 once the
+       reference runs.
+     - ``bias_start`` and ``startup`` with 10 ms and 100 ms ramps at ff 85 C and tt 85 C
+     - open (``slow_ramp_kick``)
+   * - 24
+     - An EN low pulse of about 4 to 7 ns arms the kick (3.5 ns) and pulls node a down
+       (6.4 ns) but does not empty the timer (7 ns), so the kick runs with the latch free.
+     - medium
+     - Re-arm the kick much more slowly than the timer empties (a 0.5/10 um MP12, or a delayed
+       stop for MP12 and the bias ties).
+     - EN low pulses of 1 ns to 1 us early and late in a discharge phase, three corners
+     - open (``en_runt``)
+   * - 25
+     - The ripple is taken over the last two measured periods and the frequency over all four,
+       so a reference still settling inside the frequency window is neither measured nor held.
+     - medium
+     - One window for frequency, duty, current and ripple, started on a printed settling
+       criterion.
+     - ``freq_a`` at ss_cold and ff_hot with each period's frequency and bias means printed
+     - open (``ripple_window``)
+   * - 26
+     - The ripple row names only VDD less pbias and nbias. V_TH and V_TL (a 1 mV step is 0.33% of
+       the window), the cascode lines and the comparators' local pbias copies are not held.
+     - low
+     - Hold V_TH and V_TL by the row too, print VDD less pcasc, ncasc and the local copies, and
+       keep absolute pbias printed. VDD less pbias was accepted as the right quantity for PMOS
+       mirrors, and the reason is in the row's text.
+     - ``freq_a``
+     - open (``ripple_coverage``)
+   * - 27
+     - The detector releases at 2.57 V at ss_cold, 130 mV under 2.7 V, and a miss means no clock
+       at all. A rough mismatch estimate gives a sigma of 4 to 8 mV, mainly from MV1, MV4 and MV5.
+     - low
+     - Enlarge MV5 and MV2 at constant W/L and draw MV1 and MV4 as a matched pair.
+     - 30 fixed-seed mismatch samples at ss_cold on a 1 ms and a 10 us ramp
+     - open (``detector_margin``)
+   * - 28
+     - The well junction estimates might be lost when the core is extracted.
+     - low
+     - None needed: only the drawn leaves are extracted, and the hand-written himosc_core that
+       instantiates them keeps the three estimates (read in the netlist of a freq_a run).
+     - ``freq_a`` run netlist
+     - checked
+
+Checked and found sound: the detector's current (none after release or while stopped, about
+1 uA below release), its tracking of the headroom that the circuit needs, the start-up budget at
+ss_cold in range B (about 170 us), the EN toggle sequence, the connectivity of every changed
+netlist, the shared pbias with the local copies (ratio held, about 0.02 %/V of supply
+coefficient), that no stop tie conducts while running or forms a path from VDD to VSS while
+stopped, the ties' leakage at 85 C (about 1e-4 of any current), the tail well estimate (43 fF
+within 3.5% over the swing), the steering gates' load on q and qb, and taking both ranges of the
+ratio under mismatch from one sample.

@@ -259,4 +259,60 @@ With the extracted charge cell in place of its schematic, the range A supply sen
 rose from 0.059 to 0.225 %/V and the nbias ripple from 0.095 to 0.244 mV. Cause: the eight
 steering gate nets carry 22 to 50 fF of drawn wire each, which the minimum 1/0.45 um gates drive
 slowly, so the switching instant moved with VDD. The schematic with only those capacitors added
-gave 0.282 %/V. Fix: the steering NAND gates and inverters are 3 um wide.
+gave 0.282 %/V. Fix: the steering NAND gates and inverters are 3 um wide, with which the drawn
+cell gives 0.043 %/V in range A and 0.078 %/V in range B at tt (supply).
+
+The comparators' pull-up legs kicked pbias
+------------------------------------------
+
+pbias stepped 0.4 mV at every comparator trip (bias ripple 1.02 / 0.87 / 1.16 mV at tt / ss_cold /
+ff_hot, attempt 1 at the row). Cause: the pull-up node x1 rested 25 mV under its cascode's
+source, so the cascodes sat in triode, and at each trip their sources fell 45 mV and pcasc 5 mV,
+through gates that see x1's 2.8 V swing. Fix (attempt 2): the pull-up legs and the clamp run from
+copies of pbias and pcasc local to each comparator, which gave 0.52 / 0.40 / 0.65 mV on the
+schematic. What was left is the fixture's supply droop at each rising CLK edge, which pbias
+follows, and the reference's settling, so the row now measures VDD less pbias over the settled
+periods.
+
+The stopped comparator needed source stepping
+---------------------------------------------
+
+With every leg off, the cascode sources sat between two off devices and the tail was set by
+leakage alone. Fix: the tail is tied to VSS and the cascode sources to VDD while stopped.
+
+Narrow devices left Metal2 notches in the comparator
+----------------------------------------------------
+
+On a 0.5 um wide device the generator's Metal2 stops 0.03 um under the top of the diffusion, so
+the drain stubs left M2.b notches and M2.d islands, Magic wrote infinite coupling capacitances
+and its netlist writer never finished. Fix: the stubs start 0.2 um into each device, and bridges
+between devices under 1 um wide are repeated on Metal2.
+
+The comparator delay bench's latches were bistable
+--------------------------------------------------
+
+At ss_cold the bench reached its operating point only through the transient fallback, because
+its latches started with S and R both low. Starting them set or reset alone did not cure it, and
+one comparator without latches converged or not with the device order under SPARSE, so the
+margin is numerical. Fix: the latches start in the states that the loop gives them, and the
+comparator's configuration solves with KLU, as the whole-circuit configuration does, which
+converges by dynamic gmin at every corner.
+
+The stopped charge cell rested on leakage
+-----------------------------------------
+
+With pbias and pcasc at VDD, every source stack node (sm, sa, sc) of the charge cell sat between
+off devices, and removing gmin moved them by up to 0.9 V, so gmin stepping failed. Fix: stop ties
+on sm and sa to VDD and on sc to VSS. With 0.5/0.45 um ties the leakage case of charge_legs with
+the source mirror off reached its operating point only through the transient fallback and read
+68 pA against a real leakage of femtoamperes, so the ties are 2 um long, which converge by gmin
+at every corner and leak under 1 pA at ff and 85 C.
+
+The ratio under mismatch left its band on the drawn cells
+---------------------------------------------------------
+
+With the drawn comparator and charge cell, mean plus three sigma of ratio_ba over the 30 samples
+rose to 0.2586 against 0.2575 (it was 0.2573 on the schematic). Cause: the comparator delays scale
+by about 3.5 between ranges, not 4, which put the nominal ratio at 0.2551, 2% above 0.25, and left
+little room for the leg mismatch. Fix: leg 1, the leg that range B keeps, is 2.5% narrower in
+source and sink (1.95 um against 2 um), which gave 0.2474 to 0.2540 (mean 0.2507).

@@ -10,13 +10,15 @@ proc rect {layer x0 y0 x1 y1} {
 # unit row of the five legs, first halves left of the centre and second halves mirrored right of it.
 # Every leg then has its centroid at the row's centre, so range A and range B share it.
 set order {3 2 4 5 1}
+# Leg 1, the one range B keeps, is 2.5% weaker to centre ratio_ba on 0.25.
+proc unit_width {leg} { expr {$leg == 1 ? 1.95 : 2} }
 proc unit_row {kind rail gate middle out} {
   set devices [list [list $kind 2 10 $rail $rail $rail]]
   foreach leg $::order {
-    lappend devices [list $kind 2 10 $rail $gate $middle$leg]
+    lappend devices [list $kind [unit_width $leg] 10 $rail $gate $middle$leg]
   }
   foreach leg [lreverse $::order] {
-    lappend devices [list $kind 2 10 $middle$leg $gate $out$leg]
+    lappend devices [list $kind [unit_width $leg] 10 $middle$leg $gate $out$leg]
   }
   lappend devices [list $kind 2 10 $rail $rail $rail]
   return $devices

@@ -56,16 +56,24 @@ def inverter(prefix, x, y, a, out, w=GATE_W):
     mos("nmos", f"{prefix}N", x, y + 100, w, 0.45, out, a, "VSS", "VSS")
 
 
+# Leg 1, the one range B keeps, is 2.5% weaker, because the comparator delays scale by about 3.5
+# between ranges, not 4, and put ratio_ba 2% above 0.25 with equal legs.
+def unit_width(leg):
+    return 1.95 if leg == 1 else 2
+
+
 def source_unit(suffix, x, y, drain):
-    mos("pmos", f"MPU{suffix}A", x, y, 2, 10, f"sm{suffix}", "pbias", "VDD", "VDD")
-    mos("pmos", f"MPU{suffix}B", x, y + 100, 2, 10, f"sa{suffix}", "pbias", f"sm{suffix}", "VDD")
+    w = unit_width(suffix)
+    mos("pmos", f"MPU{suffix}A", x, y, w, 10, f"sm{suffix}", "pbias", "VDD", "VDD")
+    mos("pmos", f"MPU{suffix}B", x, y + 100, w, 10, f"sa{suffix}", "pbias", f"sm{suffix}", "VDD")
     mos("pmos", f"MPC{suffix}", x, y + 200, 2, 2, drain, "pcasc", f"sa{suffix}", "VDD")
 
 
 def sink_unit(suffix, x, y, drain):
     mos("nmos", f"MNC{suffix}", x, y, 2, 2, drain, "ncasc", f"nb{suffix}", "VSS")
-    mos("nmos", f"MNU{suffix}B", x, y + 100, 2, 10, f"nb{suffix}", "nbias", f"nm{suffix}", "VSS")
-    mos("nmos", f"MNU{suffix}A", x, y + 200, 2, 10, f"nm{suffix}", "nbias", "VSS", "VSS")
+    w = unit_width(suffix)
+    mos("nmos", f"MNU{suffix}B", x, y + 100, w, 10, f"nb{suffix}", "nbias", f"nm{suffix}", "VSS")
+    mos("nmos", f"MNU{suffix}A", x, y + 200, w, 10, f"nm{suffix}", "nbias", "VSS", "VSS")
 
 
 text(-600, -1400, "Charge source and sink", 0.4)
@@ -85,7 +93,7 @@ nand("XK1", 1400, -900, "qb", "VDD", "snkb1")
 inverter("XK1I", 1700, -900, "snkb1", "snk1")
 nand("XKR", 1900, -900, "qb", "rngb", "snkbr")
 inverter("XKRI", 2200, -900, "snkbr", "snkr")
-text(1400, -1330, "minimum static gates: they drive a few fF of steering gates in about 1 ns")
+text(1400, -1330, "3 um static gates: each drives 20 to 50 fF of drawn wire and steering gates")
 
 # source legs
 for leg in range(1, 5):

@@ -7,8 +7,9 @@ taken from VREF (0.40 and 0.75 V), and two comparators and an SR latch turn the 
 drive CLK. The timing capacitor is sg13_hv gate capacitance, mostly inversion-mode PMOS with a
 small NMOS part, biased over the knee of its C-V curve, so that its capacitance rises with
 temperature against the PTAT charge current. Every charge and comparator leg is steered, never
-switched, and a timer of its own holds the latch after EN rises or the supply ramps, so that the
-clock never runs fast. Every device is sg13_hv.
+switched, and a timer of its own, started by a supply detector that uses no reference, holds the
+latch after EN rises or the supply ramps, so that the clock never runs fast. Every device is
+sg13_hv.
 
 ## Block diagram
 
@@ -97,10 +98,10 @@ The test command is `make check`, which `.ci/run` calls. A whole `make check` ta
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols, drawn by hand except the charge legs, which `type_charge.py` generates and which say so |
+| xschem/ | leaf schematics and symbols, edited as sources, except the charge cell, which `type_charge.py` generates and which says so; the stop ties and the supply detector are connected by net labels |
 | spice/ | himosc_core and himosc, hand-written SPICE that instantiates leaves, and the well junction estimate himosc_well |
-| layout/ | Magic scripts of the drawn cells, and `rules.py`, the own LU.b and wide-metal spacing checks |
+| layout/ | Magic scripts of the drawn cells, `rules.py`, the own LU.b and wide-metal spacing checks, and `plot_layout.py`, which draws the layout pictures in doc/ (`make pictures`) |
 | benches/ | ngspice decks, the whole-circuit fixture and `clock.py`, which measures the clock |
-| signoff/ | the configuration, the copy of the locked limits, the pending list |
+| signoff/ | the configurations (the whole circuit and each drawn cell), the copy of the locked limits, the pending list, and in crossed/ the configuration of the crossed corners, which CI does not run |
 | tests/ | unit tests of the measurement code, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review, design failures, CPU time, the comparator's layout picture |
+| doc/ | design review, design failures, CPU time, the crossed corners, the layout pictures |
