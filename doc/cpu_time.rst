@@ -48,8 +48,9 @@ runs past the comparator trips at which they stopped with the default.
 Run times
 ---------
 
-From the run of ``signoff run signoff/himosc.toml`` whose figures the README gives (40.7 minutes
-of wall time for the spec check, 303 CPU-minutes):
+From the run of ``signoff run signoff/himosc.toml`` whose figures the README gives, with the drawn
+comparator and charge cell extracted (47.6 minutes of wall time for the spec check,
+320 CPU-minutes, eight runs at once):
 
 .. list-table::
    :header-rows: 1
@@ -61,48 +62,54 @@ of wall time for the spec check, 303 CPU-minutes):
      - What a run holds
    * - freq_a
      - 36
-     - 156
-     - 4787
-     - 125 us: the hold-off, the first period and four settled periods; 30 mismatch samples at tt
-   * - ratio
-     - 30
-     - 225
-     - 5835
-     - 290 us: range A to 110 us, then range B; only the 30 mismatch samples at tt use it
+     - 243
+     - 7819
+     - range A to the fourth measured period, then range B for three periods: about 225 us at tt; 30 mismatch samples at tt
    * - range
      - 6
-     - 414
-     - 2299
-     - 700 us: range A, range B for 230 us, then five more switches
-   * - drift
-     - 3
-     - 715
-     - 2024
-     - five runs of 125 us, one at each temperature
+     - 565
+     - 3270
+     - range A, range B for 230 us, then five more switches
    * - supply
      - 3
-     - 628
-     - 1805
-     - 1.4 ms: three supplies in each range
-   * - enable_toggle
+     - 829
+     - 2395
+     - three supplies in each range
+   * - drift
      - 3
-     - 291
-     - 835
-     - 280 us: EN falls in a high phase and rises again
+     - 669
+     - 1968
+     - five temperatures, each ended after its third measured period
+   * - startup_ramp
+     - 3
+     - 779
+     - 1547
+     - a 1 ms supply ramp to the corner's supply and 80 us more
    * - startup
      - 3
-     - 253
-     - 731
+     - 360
+     - 1044
      - 150 us in range A and 360 us in range B from a 10 us supply ramp
+   * - enable_toggle
+     - 3
+     - 331
+     - 978
+     - 230 us: EN falls in a high phase and rises again
    * - bias_start
      - 3
-     - 42
-     - 94
-     - 1.2 ms of the reference alone, three cases
+     - 62
+     - 171
+     - the reference alone, three cases
 
-The block benches (follower_ac, tcap_cv, latch_logic) take seconds. The two analog
-configurations of the drawn cells take under a minute each. The whole of ``.ci/run`` therefore
-takes about 45 minutes on 8 cores, over the 30 minutes that CI aims at; the ratio samples, the
-freq_a samples and the long range, drift and supply runs are the places to shorten next. On a
-2-core machine the spec check's 303 CPU-minutes take about 150 minutes, over the 120 minutes that
-CI allows, so these runs must be shortened before the project runs on such a machine.
+freq_a ends its range A part once the edges that its four measured periods need are in, switches
+to range B and ends after the third rising edge there, so a slow corner runs longer and a fast
+one stops early, and the 30 mismatch samples give the ratio under mismatch too (the separate
+ratio bench and its 30 runs are gone). drift ends each temperature the same way. The spec check
+took 29.3 minutes on 8 cores before the slow supply ramp bench was added, and 47.6 minutes with
+it, because one of its runs (ff_hot) is the longest of all and starts late. The whole of
+``.ci/run`` therefore takes over the 30 minutes that CI aims at, and on a 2-core machine the
+320 CPU-minutes would take about 160 minutes, over the 120 minutes that CI allows. The slow
+ramp run, the range bench's five extra switches and the supply bench's range B dwell are the
+places to shorten next. The same benches without the slow ramp took 218 CPU-minutes in the run
+before, on the same circuit but for leg 1's width, so the time of a run also depends on what else
+the machine runs.

@@ -186,8 +186,9 @@ simulated nothing.
      - The term was identified: the extraction rules count the MOS gate area a second time as
        poly-to-well capacitance (the alias ``allpoly`` includes the transistor types), 14.8 fF
        for a 10/10 um gate against 7.4 fF at L = 5 um, about 0.23 pF over the 22 gates. The
-       whole-circuit benches stay on the schematic capacitor until the core is drawn, and the
-       item is listed with a reason that starts with ``tool:``.
+       whole-circuit benches simulate the drawn comparator and charge cell extracted and the
+       capacitor from its schematic, and the item is listed with a reason that starts with
+       ``tool:``.
      - ``tcap_cv`` in ``signoff/himosc_tcap.toml`` prints the extracted wiring
        (``wiring_pf``); ``freq_a_typ`` on the extracted core
      - pending (``extracted_frequency``)

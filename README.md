@@ -39,42 +39,46 @@ The subcircuit is `himosc VREF EN RANGE CLK VDD VSS` in `spice/himosc.spice`.
 
 ## Results
 
-Every figure below is from the schematic (leaf netlists with estimated wire loads, the well
-junction estimate beside the timing capacitor), from one run of `signoff run signoff/himosc.toml`
-after the last circuit change, except the reference start-up row, which is from
-`signoff sim signoff/himosc.toml bias_start --corner C` at each corner (that run's bench had
-loads since reverted, and found no operating point). The corners are tt (3.0 V, 27 C), ss_cold (ss, res and cap wcs,
-2.7 V, -20 C) and ff_hot (ff, res and cap bcs, 3.3 V, 85 C).
+Every figure below is from one run of `signoff run signoff/himosc.toml` on commit e6e2748, whose
+circuit and benches are unchanged since: the whole-circuit benches simulate the drawn comparator and charge cell
+from their extracted netlists (marked extracted) and the other leaves from their schematics, with
+the well junction estimates and a 40 fF vcap wiring estimate in the core. The timing capacitor
+stays on its schematic, because the kit's extraction counts its gate area twice (see
+`signoff/pending`, extracted_frequency). Block-bench figures are schematic. The corners are tt
+(3.0 V, 27 C), ss_cold (ss, res and cap wcs, 2.7 V, -20 C) and ff_hot (ff, res and cap bcs, 3.3 V,
+85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Range A frequency | 95 to 105 kHz at tt | 98.53 kHz | 97.75 kHz | 98.18 kHz | freq_a | met (schematic) |
-| Range A at 3.0 V, 27 C | within 20% of typical | 98.53 kHz | 99.51 kHz (+1.0%) | 97.81 kHz (-0.7%) | freq_a | met |
-| Range B at 3.0 V, 27 C | within 20% of typical | 25.12 kHz | 25.39 kHz (+1.1%) | 24.91 kHz (-0.8%) | range | met |
-| Range B over range A | 0.2425 to 0.2575 | 0.2549 | 0.2549 | 0.2550 | range | met |
-| Range B over range A, mismatch | mean +-3 sigma in 0.2425 to 0.2575 | 0.2513 to 0.2573 (30 samples) | | | freq_a | met |
-| Temperature drift, box, range A | 500 ppm/C | 88 | 173 | 173 | drift | met |
-| Supply sensitivity, worse range | 1 %/V | 0.076 | 0.082 | 0.117 | supply | met |
-| Mismatch, sigma over mean | 3% | 2.22% (30 samples) | | | freq_a | met |
-| Supply current, range A | 8 uA | 3.35 uA | 2.53 uA | 4.44 uA | freq_a | met |
-| Start-up after a 10 us ramp, worse range | 200 us | 152.5 us | 158.3 us | 151.5 us | startup | met |
-| Shortest period after start-up over settled | 0.9 | 0.997 | 0.997 | 0.997 | freq_a, startup | met |
-| Shortest half period with EN toggled | 0.9 | 0.995 | 0.994 | 0.993 | enable_toggle | met |
-| Shortest half period after a RANGE switch | 0.9 | 0.998 | 0.996 | 1.000 | range | met |
-| Reference start-up, worst of three cases | 40 us | 26.1 us | 26.9 us | 25.0 us | bias_start | met |
-| Follower phase margin, upper / lower | 60 deg | 85.8 / 85.6 | 85.7 / 85.6 | 85.8 / 85.5 | follower_ac | met |
-| Bias line ripple, worse of pbias and nbias | 0.06 mV | 1.02 mV | 0.87 mV | 1.16 mV | freq_a | missed |
-| Duty cycle (stretch) | 48.5 to 51.5% | 50.1% | 50.2% | 50.0% | freq_a | met |
-| Drift (stretch) | 200 ppm/C | 88 | 173 | 173 | drift | met |
+| Range A frequency | 95 to 105 kHz at tt | 96.34 kHz | 95.12 kHz | 96.29 kHz | freq_a | met (extracted) |
+| Range A at 3.0 V, 27 C | within 20% of typical | 96.34 kHz | 96.96 kHz (+0.6%) | 95.83 kHz (-0.5%) | freq_a | met (extracted) |
+| Range B at 3.0 V, 27 C | within 20% of typical | 24.14 kHz | 24.32 kHz (+0.8%) | 23.98 kHz (-0.7%) | range | met (extracted) |
+| Range B over range A | 0.2425 to 0.2575 | 0.2505 | 0.2507 | 0.2506 | range | met (extracted) |
+| Range B over range A, mismatch | mean +-3 sigma in 0.2425 to 0.2575 | 0.2474 to 0.2540 (30 samples) | | | freq_a | met (extracted) |
+| Temperature drift, box, range A | 500 ppm/C | 93 | 178 | 168 | drift | met (extracted) |
+| Supply sensitivity, worse range | 1 %/V | 0.233 | 0.226 | 0.229 | supply | met (extracted) |
+| Mismatch, sigma over mean | 3% | 2.38% (30 samples) | | | freq_a | met (extracted) |
+| Supply current, range A | 8 uA | 4.01 uA | 3.03 uA | 5.27 uA | freq_a | met (extracted) |
+| Start-up after a 10 us ramp, worse range | 200 us | 156.6 us | 162.9 us | 155.1 us | startup | met (extracted) |
+| Start-up on a 1 ms ramp, from the ramp's start | 1200 us | 906.4 us | 1025.3 us | 902.5 us | startup_ramp | met (extracted) |
+| Shortest period after start-up over settled | 0.9 | 0.997 | 0.997 | 0.997 | freq_a, startup, startup_ramp | met (extracted) |
+| Shortest half period with EN toggled | 0.9 | 0.994 | 0.996 | 0.994 | enable_toggle | met (extracted) |
+| Shortest half period after a RANGE switch | 0.9 | 0.997 | 0.991 | 0.998 | range | met (extracted) |
+| Reference start-up, worst of three cases | 40 us | 25.5 us | 27.3 us | 24.7 us | bias_start | met (schematic) |
+| Follower phase margin, upper / lower | 60 deg | 85.8 / 85.5 | 85.7 / 85.5 | 85.8 / 85.4 | follower_ac | met (schematic) |
+| Bias line ripple, worse of VDD less pbias and nbias | 0.06 mV | 0.46 mV | 0.43 mV | 0.48 mV | freq_a | missed (extracted) |
+| Duty cycle (stretch) | 48.5 to 51.5% | 50.0% | 50.1% | 50.0% | freq_a | met (extracted) |
+| Drift (stretch) | 200 ppm/C | 93 | 178 | 168 | drift | met (extracted) |
 | VREF current | 1 uA | 0.84 uA | 0.77 uA | 0.93 uA | freq_a | met |
 
-The timing capacitor and the comparator are drawn (layout/) and sign off on their own, each with
-zero DRC errors, an LVS match and one row on its extracted netlist: the capacitor's hot-half slope
-(`signoff/himosc_tcap.toml`) and the range A decision at V_TH, 277 ns at tt against 300 ns
-(`signoff/himosc_comparator.toml`). The whole-circuit figures above are still schematic: the
-charge cell is not drawn yet, and the kit's extraction counts MOS gate area twice, which the
-pending list explains. The model row is not built yet. The list of open items is
-`signoff/pending`, which CI prints.
+The timing capacitor, the charge cell and the comparator are drawn (layout/) and sign off on
+their own, each with zero DRC errors, an LVS match and one row on its extracted netlist: the
+capacitor's hot-half slope (`signoff/himosc_tcap.toml`), the range B over range A source current,
+0.2456 at tt against 0.2425 to 0.2475 (`signoff/himosc_charge.toml`), and the range A decision at
+V_TH, 288.8 ns at tt against 300 ns (`signoff/himosc_comparator.toml`). The three cells are
+pictured side by side in `doc/himosc_core_layout.png`; their placement and the wiring between
+them in the core are not drawn. The crossed corners were run outside CI (`doc/crossed_corners.rst`).
+The model row is not built yet. The list of open items is `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -90,8 +94,8 @@ Two commands do all the set-up and checking:
     make          # netlists every leaf, draws the layouts into build/gds and prints the range A frequency at tt
     make check    # the unit tests, the own LU.b and wide-metal spacing checks, then signoff run on every configuration in signoff/
 
-The test command is `make check`, which `.ci/run` calls. A whole `make check` takes about
-45 minutes on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
+The test command is `make check`, which `.ci/run` calls. A whole `make check` takes
+about 50 minutes on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
 `signoff sim signoff/himosc.toml BENCH --corner tt --samples 0`.
 
 ## Layout of the repository
