@@ -316,3 +316,12 @@ rose to 0.2586 against 0.2575 (it was 0.2573 on the schematic). Cause: the compa
 by about 3.5 between ranges, not 4, which put the nominal ratio at 0.2551, 2% above 0.25, and left
 little room for the leg mismatch. Fix: leg 1, the leg that range B keeps, is 2.5% narrower in
 source and sink (1.95 um against 2 um), which gave 0.2474 to 0.2540 (mean 0.2507).
+
+The stopped latch still had two floating nodes
+----------------------------------------------
+
+One mismatch sample of freq_a at tt reached its stopped operating point only through the
+transient fallback. Cause: in stop, MB1 of the latch's reset gate is off, so the inner nodes pb1
+and pb2 of that PMOS stack were set by leakage alone. Fix: two 0.5/2 um NMOS ties hold pb1 and pb2
+at VSS while stopped, where qi is held low too, so no current flows. The sample's operating point
+then converges by dynamic gmin stepping, and latch_logic passes at every corner.

@@ -212,3 +212,15 @@ C {devices/lab_pin.sym} 1560 140 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 -340 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1720 140 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1600 -60 0 0 {name=l37 sig_type=std_logic lab=qbn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 420 0 0 {name=MT1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 620 390 0 1 {name=l901 sig_type=std_logic lab=pb1}
+C {devices/lab_pin.sym} 580 420 0 0 {name=l902 sig_type=std_logic lab=stop}
+C {devices/lab_pin.sym} 620 420 0 1 {name=l903 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 450 0 1 {name=l904 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 420 0 0 {name=MT2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 780 390 0 1 {name=l905 sig_type=std_logic lab=pb2}
+C {devices/lab_pin.sym} 740 420 0 0 {name=l906 sig_type=std_logic lab=stop}
+C {devices/lab_pin.sym} 780 420 0 1 {name=l907 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 450 0 1 {name=l908 sig_type=std_logic lab=VSS}
+T {MT1, MT2: hold the reset gate's inner nodes at VSS in stop,
+where MB1 is off and only leakage would set them} 560 480 0 0 0.18 0.18 {}

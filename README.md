@@ -39,8 +39,9 @@ The subcircuit is `himosc VREF EN RANGE CLK VDD VSS` in `spice/himosc.spice`.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/himosc.toml` on commit e6e2748, whose
-circuit and benches are unchanged since: the whole-circuit benches simulate the drawn comparator and charge cell
+Every figure below is from one run of `signoff run signoff/himosc.toml` on commit e6e2748. Since
+then the latch has gained two stop ties, which are off while the clock runs, and that run was not
+repeated. In that run the whole-circuit benches simulate the drawn comparator and charge cell
 from their extracted netlists (marked extracted) and the other leaves from their schematics, with
 the well junction estimates and a 40 fF vcap wiring estimate in the core. The timing capacitor
 stays on its schematic, because the kit's extraction counts its gate area twice (see
