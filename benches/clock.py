@@ -245,18 +245,24 @@ def first_good_edge(time, clock, rises, vdd, settled, tolerance):
     return None
 
 
+def settle(time, clock, vdd, tolerance, where):
+    """Rising edges, the settled period from the last two, and the first good edge ahead of them."""
+    rises, _ = edges(time, clock, vdd)
+    if len(rises) < 4:
+        raise MeasureError(f"{where} has {len(rises)} rising CLK edges, 4 needed")
+    settled = (rises[-1] - rises[-3]) / 2
+    good = first_good_edge(time, clock, rises, vdd, settled, tolerance)
+    if good is None or good >= rises[-3]:
+        raise MeasureError(f"{where} has no good period before its settled ones")
+    return rises, settled, good
+
+
 def startup(folder, vdd, tolerance=0.05):
     """Time from the supply ramp's start to the first good rising edge, and the shortest period, worse of both ranges."""
     lines, worst, shortest = [], None, None
     for name in ("a", "b"):
         time, wave = read_columns(os.path.join(folder, f"startup_{name}.txt"), ["clk"])
-        rises, falls = edges(time, wave["clk"], vdd)
-        if len(rises) < 4:
-            raise MeasureError(f"range {name.upper()} has {len(rises)} rising edges, 4 needed")
-        settled = (rises[-1] - rises[-3]) / 2
-        good = first_good_edge(time, wave["clk"], rises, vdd, settled, tolerance)
-        if good is None or good >= rises[-3]:
-            raise MeasureError(f"range {name.upper()} has no good period before its settled ones")
+        rises, settled, good = settle(time, wave["clk"], vdd, tolerance, f"range {name.upper()}")
         period_ratio = shortest_period(rises, settled)
         lines += [fmt(f"osc_{name}_us", 1e6 * (good - time[0])), fmt(f"min_period_{name}_ratio", period_ratio)]
         worst = good if worst is None else max(worst, good)
@@ -270,13 +276,7 @@ def startup_ramp(folder, vdd, tolerance=0.05):
     final = wave["vdd"][-1]
     if not final > 0:
         raise MeasureError("the supply never rose")
-    rises, falls = edges(time, wave["clk"], final)
-    if len(rises) < 4:
-        raise MeasureError(f"{len(rises)} rising CLK edges on the ramp, 4 needed")
-    settled = (rises[-1] - rises[-3]) / 2
-    good = first_good_edge(time, wave["clk"], rises, final, settled, tolerance)
-    if good is None or good >= rises[-3]:
-        raise MeasureError("no good period before the settled ones")
+    rises, settled, good = settle(time, wave["clk"], final, tolerance, "the ramp")
     up = np.nonzero(wave["vdd"] >= 0.999 * final)[0]
     first = rises[0]
     return [fmt("osc_us", 1e6 * (good - time[0])), fmt("supply_up_us", 1e6 * time[up[0]]),

@@ -13,7 +13,7 @@ GAP_UM = 10.0
 def render(layout, cell_index, path):
     """Write one cell of a layout to a PNG, every level shown."""
     view = lay.LayoutView()
-    index = view.show_layout(layout, False)
+    view.show_layout(layout, False)
     view.active_cellview().cell_index = cell_index
     view.max_hier()
     view.add_missing_layers()
@@ -27,7 +27,7 @@ def read(path):
         raise SystemExit(f"no layout {path}")
     layout = db.Layout()
     layout.read(path)
-    if layout.top_cells() == [] or len(layout.top_cells()) != 1:
+    if len(layout.top_cells()) != 1:
         raise SystemExit(f"{path} has no single top cell")
     return layout
 
