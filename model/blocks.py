@@ -1,0 +1,405 @@
+"""Block simulations that give the model's parameters"""
+
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# vcap starts below V_TL, so that comparator L sets the latch
+START_BELOW_V = 0.06
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Setting:
+    """One corner as signoff gives it: header, netlist, folder and supply."""
+
+    def __init__(self, header, netlist, folder, vdd, vref, temp=None):
+        self.header = header
+        self.netlist = netlist
+        self.folder = folder
+        self.vdd = vdd
+        self.vref = vref
+        self.temp = temp
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                       os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]),
+                       float(os.environ.get("SIGNOFF_VREF", "1.2")), float(os.environ["SIGNOFF_TEMP"]))
+        except KeyError as missing:
+            raise SimulationError(f"signoff sets no {missing.args[0]}") from None
+        except ValueError as error:
+            raise SimulationError(f"unreadable corner setting: {error}") from None
+
+
+def wiring(path, skip=()):
+    """The wiring estimates of a hand-written level, on ground, for a bench at the top."""
+    lines = []
+    with open(path, encoding="utf-8") as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0].startswith("cw_") and fields[1] not in skip:
+                lines.append(" ".join([fields[0], fields[1], "0" if fields[2] == "VSS" else fields[2], fields[3]]))
+    if not lines:
+        raise SimulationError(f"no wiring estimates in {path}")
+    return "\n".join(lines)
+
+
+def run(setting, name, body, control):
+    """Write a deck in its own folder beside the kit's .spiceinit, run ngspice and return the folder."""
+    folder = os.path.join(setting.folder, name)
+    os.makedirs(folder, exist_ok=True)
+    spiceinit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(spiceinit):
+        raise SimulationError(f"no kit .spiceinit at {spiceinit}")
+    shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
+    deck = "\n".join([f"model {name}", f".include {setting.header}", f".include {setting.netlist}",
+                      body, ".control", "set num_threads=1", "set norefvalue", control, ".endc", ".end", ""])
+    with open(os.path.join(folder, f"{name}.sp"), "w", encoding="utf-8") as handle:
+        handle.write(deck)
+    print(f"model: running {name}", flush=True)
+    with open(os.path.join(folder, f"{name}.log"), "w", encoding="utf-8") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, f"{name}.log"), encoding="utf-8", errors="replace") as log:
+        text = log.read()
+    # a measure that fails inside a stepped run is expected, every other error is not
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*Error", line) and not re.match(r"\s*Error: measure", line)]
+    if result.returncode != 0 or errors or re.search(r"aborted|Simulation interrupted due to error|[Tt]imestep too small", text):
+        raise SimulationError(f"ngspice failed on {name} (see {folder}/{name}.log)")
+    if "transient fallback" in text.lower() or "Transient op started" in text:
+        raise SimulationError(f"{name}: the operating point needed the transient fallback")
+    return folder
+
+
+def read_table(folder, file_name, columns):
+    """Read an ngspice wrdata file of columns vectors on one scale."""
+    path = os.path.join(folder, file_name)
+    if not os.path.isfile(path):
+        raise SimulationError(f"no output file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path} is not a table: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} holds no clean table of {columns} vectors")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def crossing(time, value, level, rising, after=None):
+    """First time after a given time at which the value crosses the level."""
+    above = value > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    if after is not None:
+        index = index[time[index + 1] > after]
+    if not len(index):
+        raise SimulationError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g}")
+    k = index[0]
+    return time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+
+
+def integral(time, value, start, stop):
+    """Integral of a sampled signal between two times, ends interpolated."""
+    inside = (time > start) & (time < stop)
+    points_t = np.concatenate(([start], time[inside], [stop]))
+    points_v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return np.trapezoid(points_v, points_t)
+
+
+# core around vcap: reference, thresholds, both comparators and the charge cell
+CORE = """
+.include {root}/spice/himosc_comparator_well.spice
+vdd VDD 0 {vdd}
+vref vref_src 0 {vref}
+rref vref_src VREF 1k
+vstop stop 0 0
+vstopb stopb 0 {vdd}
+vrst rst 0 0
+venb enb 0 0
+vrng rng 0 {rng}
+vrngb rngb 0 {rngb}
+xbias stop stopb pbias pcasc nbias ncasc VDD 0 himosc_bias
+xladder VREF vth_tap vtl_tap 0 himosc_ladder
+xfth vth_tap vth vth pbias pcasc stop VDD 0 himosc_follower
+xftl vtl_tap vtl vtl pbias pcasc stop VDD 0 himosc_follower
+xcmph vcap vth R pbias pcasc rng rngb stopb tail_h VDD 0 himosc_comparator
+xcmpl vtl vcap S pbias pcasc rng rngb stopb tail_l VDD 0 himosc_comparator
+xwell_h tail_h 0 himosc_comparator_well
+xwell_l tail_l 0 himosc_comparator_well
+xcharge vcap q qb pbias pcasc nbias ncasc rngb stop VDD 0 himosc_charge
+"""
+
+
+def core(setting, range_b):
+    rng = setting.vdd if range_b else 0.0
+    return CORE.format(root=ROOT, vdd=setting.vdd, vref=setting.vref, rng=rng, rngb=setting.vdd - rng)
+
+
+def thresholds_and_currents(setting, range_b=False):
+    """Thresholds at the operating point, source and sink current over the window, and each comparator's trip point."""
+    body = core(setting, range_b) + f"""
+vq qs 0 {setting.vdd}
+vqb qbs 0 0
+rq qs q 2k
+rqb qbs qb 2k
+vhold vcap 0 0.55
+"""
+    half = setting.vdd / 2
+    control = f"""
+op
+print v(vth) v(vtl)
+wrdata thresholds.txt v(vth) v(vtl)
+let trip_h_lo = v(vth) - 0.004
+let trip_h_hi = v(vth) + 0.004
+let trip_l_lo = v(vtl) - 0.004
+let trip_l_hi = v(vtl) + 0.004
+set trip_h_lo = "$&trip_h_lo"
+set trip_h_hi = "$&trip_h_hi"
+set trip_l_lo = "$&trip_l_lo"
+set trip_l_hi = "$&trip_l_hi"
+
+* source current with q high, sink current with q low
+dc vhold 0.3 0.85 0.05
+wrdata source.txt i(vhold)
+alter vq dc = 0
+alter vqb dc = {setting.vdd}
+dc vhold 0.3 0.85 0.05
+wrdata sink.txt i(vhold)
+
+* trip points of both comparators, found in 0.25 mV steps and then read in 10 uV steps
+dc vhold $trip_h_lo $trip_h_hi 0.00025
+meas dc coarse_h when v(R)={half} rise=1
+let fine_lo = coarse_h - 0.0004
+let fine_hi = coarse_h + 0.0004
+set fine_lo = "$&fine_lo"
+set fine_hi = "$&fine_hi"
+dc vhold $fine_lo $fine_hi 0.00001
+wrdata trip_h.txt v(R)
+dc vhold $trip_l_lo $trip_l_hi 0.00025
+meas dc coarse_l when v(S)={half} fall=1
+let fine_lo = coarse_l - 0.0004
+let fine_hi = coarse_l + 0.0004
+set fine_lo = "$&fine_lo"
+set fine_hi = "$&fine_hi"
+dc vhold $fine_lo $fine_hi 0.00001
+wrdata trip_l.txt v(S)
+"""
+    folder = run(setting, "model_dc_" + ("b" if range_b else "a"), body, control)
+    _, (vth, vtl) = read_table_op(folder)
+    window = np.linspace(vtl, vth, 41)
+    volts, (source,) = read_table(folder, "source.txt", 1)
+    _, (sink,) = read_table(folder, "sink.txt", 1)
+    volts_h, (out_h,) = read_table(folder, "trip_h.txt", 1)
+    volts_l, (out_l,) = read_table(folder, "trip_l.txt", 1)
+    half = setting.vdd / 2
+    trip_h = crossing(volts_h, out_h, half, True)
+    trip_l = crossing(volts_l, out_l, half, False)
+    isrc = float(np.mean(np.interp(window, volts, source)))
+    isnk = float(-np.mean(np.interp(window, volts, sink)))
+    return {"vth_v": vth, "vtl_v": vtl, "isrc_a": isrc, "isnk_a": isnk,
+            "vos_h_v": trip_h - vth, "vos_l_v": vtl - trip_l, "trip_h_v": trip_h, "trip_l_v": trip_l}
+
+
+def read_table_op(folder):
+    path = os.path.join(folder, "thresholds.txt")
+    if not os.path.isfile(path):
+        raise SimulationError(f"no output file {path}")
+    try:
+        row = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path} is not a table: {error}") from None
+    if row.shape[0] != 1 or row.shape[1] != 4 or not np.all(np.isfinite(row)):
+        raise SimulationError(f"{path} holds no operating point of two thresholds")
+    return None, (float(row[0, 1]), float(row[0, 3]))
+
+
+RAMP_V_PER_S = 1e4
+
+
+def vcap_wiring():
+    """The core's wiring estimate on vcap."""
+    return [line for line in wiring(os.path.join(ROOT, "spice", "himosc_core.spice")).splitlines()
+            if line.split()[1] == "vcap"]
+
+
+def capacitor(setting):
+    """Charge of the timing capacitor, its well and the core's vcap wiring against voltage, from a slow ramp."""
+    cw_vcap = vcap_wiring()
+    body = f"""
+.include {ROOT}/spice/himosc_well.spice
+vramp vcap 0 pwl(0 0 100u 1)
+xdut vcap 0 himosc_tcap
+xwell vcap 0 himosc_well
+{chr(10).join(cw_vcap)}
+"""
+    control = """
+tran 0.1u 100u 0 0.1u
+wrdata tcap.txt i(vramp)
+"""
+    folder = run(setting, "model_tcap", body, control)
+    time, (current,) = read_table(folder, "tcap.txt", 1)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    return {"volts": time * RAMP_V_PER_S, "charge_c": -charge, "local_f": -current / RAMP_V_PER_S}
+
+
+def charge_between(cap, low, high):
+    """Charge that the capacitor takes from low to high."""
+    return float(np.interp(high, cap["volts"], cap["charge_c"]) - np.interp(low, cap["volts"], cap["charge_c"]))
+
+
+def local_capacitance(cap, level):
+    """Capacitance at a level, the mean over 10 mV to smooth the time steps."""
+    band = (cap["volts"] > level - 0.005) & (cap["volts"] < level + 0.005)
+    return float(np.mean(cap["local_f"][band]))
+
+
+def edges_and_injection(setting, dc, cap, range_b=False):
+    """Comparator delays at the loop's slopes, the turn-around charge at each edge and the load on vcap.
+
+    vcap follows a drive node that holds a copy of the timing capacitor with its well and wiring,
+    charged by the DC bench's source current while q is high and discharged by its sink current
+    while q is low, so that vcap turns round at each q edge and crosses the thresholds at the
+    loop's own slopes. The charge cell, the comparators, the thresholds and the latch are the
+    circuit's own, and an ammeter gives what they deliver into vcap.
+    """
+    vth, vtl = dc["vth_v"], dc["vtl_v"]
+    start = vtl - START_BELOW_V
+    half = setting.vdd / 2
+    # the run ends once vcap is back above V_TL, with a margin of half the first-order period
+    ramp = charge_between(cap, vtl, vth) / dc["isrc_a"]
+    stop = 1e-6 + 2.6 * ramp + 2e-6
+    cw_vcap = vcap_wiring()
+    body = core(setting, range_b) + f"""
+.include {ROOT}/spice/himosc_well.spice
+xlatch S R enb rst q qb CLK VDD 0 himosc_latch
+cclk_load CLK 0 50f
+{wiring(os.path.join(ROOT, "spice", "himosc.spice"))}
+
+* bench drive of vcap, held at the start level until 1 us
+bstart drive 0 i = (v(drive) - {start:.6f}) * (time < 0.5u ? 1m : 0)
+xdrive_cap drive 0 himosc_tcap
+xdrive_well drive 0 himosc_well
+{chr(10).join(cw_vcap).replace(" vcap ", " drive ")}
+bdrive 0 drive i = (time > 1u) * ({dc["isrc_a"]:.6e} * (1 + tanh((v(q) - {half}) / 0.05)) / 2 - {dc["isnk_a"]:.6e} * (1 - tanh((v(q) - {half}) / 0.05)) / 2)
+edrive drive_buffer 0 drive 0 1
+vamp drive_buffer vcap 0
+"""
+    control = f"""
+tran 10n {stop:.6e} 0 50n
+wrdata edges.txt v(vcap) v(vth) v(vtl) v(q) i(vamp)
+"""
+    folder = run(setting, "model_edges_" + ("b" if range_b else "a"), body, control)
+    time, (vcap, vth_t, vtl_t, q, drive) = read_table(folder, "edges.txt", 5)
+    delivered = -drive
+    isrc, isnk = dc["isrc_a"], dc["isnk_a"]
+
+    # events of one cycle: up through V_TL and V_TH, q falls, down through V_TH and V_TL, q rises, up through V_TL
+    up_low = crossing(time, vcap - vtl_t, 0.0, True, after=1e-6)
+    up_high = crossing(time, vcap - vth_t, 0.0, True, after=up_low)
+    trip_h = crossing(time, vcap - vth_t, dc["vos_h_v"], True, after=up_low)
+    fall = crossing(time, q, half, False, after=up_low)
+    down_high = crossing(time, vcap - vth_t, 0.0, False, after=fall)
+    down_low = crossing(time, vcap - vtl_t, 0.0, False, after=down_high)
+    trip_l = crossing(time, vcap - vtl_t, -dc["vos_l_v"], False, after=down_high)
+    rise = crossing(time, q, half, True, after=down_high)
+    up_again = crossing(time, vcap - vtl_t, 0.0, True, after=rise)
+
+    # the start flat checks the source current of the DC bench
+    source_flat = float(np.mean(delivered[(time > 0.5e-6) & (time < 1e-6)]))
+    if abs(source_flat / isrc - 1) > 0.01:
+        raise SimulationError(f"source current {source_flat:.4g} A on the start flat, {isrc:.4g} A in the DC bench")
+
+    # charge that the loads on vcap take over the window on each ramp, kicks included
+    window_up = isrc * (up_high - up_low) - integral(time, delivered, up_low, up_high)
+    window_down = integral(time, delivered, down_high, down_low) + isnk * (down_low - down_high)
+
+    # charge that each turn-around leaves on vcap beyond an instant switch at the q edge,
+    # from the threshold crossing before it to the one after it
+    ideal = isrc * (fall - up_high) - isnk * (down_high - fall)
+    qinj_h = integral(time, delivered, up_high, down_high) - ideal
+    ideal = -isnk * (rise - down_low) + isrc * (up_again - rise)
+    qinj_l = ideal - integral(time, delivered, down_low, up_again)
+
+    # thresholds as vcap crosses them, each the mean of its two crossings
+    vth_crossed = 0.5 * (np.interp(up_high, time, vth_t) + np.interp(down_high, time, vth_t))
+    vtl_crossed = 0.5 * (np.interp(down_low, time, vtl_t) + np.interp(up_again, time, vtl_t))
+
+    return {"vth_v": float(vth_crossed), "vtl_v": float(vtl_crossed), "td_h_s": fall - trip_h, "td_l_s": rise - trip_l, "qinj_h_c": qinj_h, "qinj_l_c": qinj_l,
+            "window_up_c": window_up, "window_down_c": window_down,
+            "window_up_v": float(np.interp(up_high, time, vth_t) - np.interp(up_low, time, vtl_t)),
+            "window_down_v": float(np.interp(down_high, time, vth_t) - np.interp(down_low, time, vtl_t)),
+            "source_flat_a": source_flat}
+
+
+def parameters(setting, range_b=False):
+    """Every model parameter of one corner and range from the block benches."""
+    dc = thresholds_and_currents(setting, range_b)
+    cap = capacitor(setting)
+    edges = edges_and_injection(setting, dc, cap, range_b)
+    values = {name: dc[name] for name in ("isrc_a", "isnk_a", "vos_h_v", "vos_l_v")}
+    values["vth_v"], values["vtl_v"] = edges["vth_v"], edges["vtl_v"]
+    window = values["vth_v"] - values["vtl_v"]
+
+    # the loads' capacitance over the window, the mean of both ramps, adds to the capacitor's
+    load = 0.5 * (edges["window_up_c"] / edges["window_up_v"] + edges["window_down_c"] / edges["window_down_v"])
+    values["ceff_f"] = charge_between(cap, values["vtl_v"], values["vth_v"]) / window + load
+    values["cth_f"] = local_capacitance(cap, values["vth_v"]) + load
+    values["ctl_f"] = local_capacitance(cap, values["vtl_v"]) + load
+    for name in ("td_h_s", "td_l_s", "qinj_h_c", "qinj_l_c"):
+        values[name] = edges[name]
+    details = {"dc": dc, "edges": edges, "load_f": load,
+               "tcap_ceff_f": charge_between(cap, values["vtl_v"], values["vth_v"]) / window}
+    return values, details
+
+
+# rising CLK edges of the whole-circuit run: the first two are start-up, the next two periods are measured
+FIRST_MEASURED_EDGE = 3
+MEASURED_PERIODS = 2
+
+
+def transistor_frequency(setting):
+    """Range A frequency of the whole circuit over settled periods, in the fixture of the whole-circuit benches."""
+    last = FIRST_MEASURED_EDGE + MEASURED_PERIODS
+    body = f"""
+.include {ROOT}/benches/fixture.inc
+vsupply vdd_src 0 {setting.vdd}
+.save v(CLK)
+"""
+    control = f"""
+* run in steps of 2 us from 30 us until the last measured rising edge is in
+stop when time = 30u
+tran 50n 400u
+let now = 30u
+let edge = 0
+while now < 390u
+  let edge = 0
+  meas tran edge when v(CLK)={setting.vdd / 2} rise={last}
+  if edge > 0
+    break
+  end
+  let now = now + 2u
+  set stop_time = "$&now"
+  stop when time = $stop_time
+  resume
+end
+wrdata clock.txt v(CLK)
+"""
+    folder = run(setting, "model_whole", body, control)
+    time, (clock,) = read_table(folder, "clock.txt", 1)
+    above = clock > setting.vdd / 2
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    rises = time[index] + (setting.vdd / 2 - clock[index]) * (time[index + 1] - time[index]) / (clock[index + 1] - clock[index])
+    if len(rises) < last:
+        raise SimulationError(f"only {len(rises)} rising CLK edges in the whole circuit, {last} needed")
+    periods = np.diff(rises[FIRST_MEASURED_EDGE - 1:last])
+    return {"freq_hz": 1 / float(np.mean(periods)),
+            "settle_pct": 100 * float(periods[-1] / periods[0] - 1),
+            "first_edge_us": 1e6 * float(rises[0])}
