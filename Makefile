@@ -11,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --preinit 'set top_is_subckt 1; s
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists layouts rules pictures freq crossed test check clean
+.PHONY: all netlists layouts rules pictures freq crossed model-sweep model-yield model-jitter test check clean
 
 all: netlists layouts freq
 
@@ -55,6 +55,27 @@ crossed: netlists
 	@for bench in latch_logic follower_ac comparator_delay charge_legs bias_start freq_a; do \
 	  signoff sim signoff/crossed/himosc_crossed.toml $$bench --corner $(CROSSED) --samples 0 || exit 1; \
 	done
+
+# model records outside CI, written up in doc/model.rst
+MODEL_CORNERS := tt ss_cold ff_hot
+SWEEP_TEMPS := -20,-15,-10,-5,0,5,10,15,20,25,30,35,40,45,50,55,60,65,70,75,80,85
+
+# frequency against temperature from the model's parameters alone, both ranges
+model-sweep: netlists layouts
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/himosc.toml model_params --corner $$corner --samples 0 --at temp=$(SWEEP_TEMPS) -j 2 --out build/model/sweep_$$corner || exit 1; \
+	done
+	python3 -m model.records sweep build/model/sweep.csv $(MODEL_CORNERS:%=build/model/sweep_%)
+
+# 1000 draws from ten fixed-seed mismatch samples of the block benches, at typical and moved to the slow and fast corners at 3.0 V, 27 C
+model-yield: netlists layouts
+	signoff sim signoff/himosc.toml model_params --corner tt --samples 10 -j 2 --out build/model/yield_samples
+	signoff sim signoff/himosc.toml model_params --corner ss_cold,ff_hot --samples 0 --at vdd=3.0 --at temp=27 -j 2 --out build/model/yield_corners
+	python3 -m model.records yield build/model/yield_samples build/model/yield_corners
+
+# period and long-term jitter estimates from .noise
+model-jitter: netlists layouts
+	signoff sim signoff/himosc.toml model_noise --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/model/jitter
 
 # unit tests of the project's own measurement code
 test:
