@@ -374,8 +374,10 @@ vsupply vdd_src 0 {setting.vdd}
 .save v(CLK)
 """
     control = f"""
-* run in steps of 2 us from 30 us until the last measured rising edge is in
-stop when time = 30u
+* Run in steps of 2 us from 30 us until the last measured rising edge is in. Each pause is on
+* time > X after the last one is deleted, because a pause on time = X can be stepped over.
+delete all
+stop when time > 30u
 tran 50n 400u
 let now = 30u
 let edge = 0
@@ -387,16 +389,23 @@ while now < 390u
   end
   let now = now + 2u
   set stop_time = "$&now"
-  stop when time = $stop_time
+  delete all
+  stop when time > $stop_time
   resume
 end
 wrdata clock.txt v(CLK)
 """
     folder = run(setting, "model_whole", body, control)
     time, (clock,) = read_table(folder, "clock.txt", 1)
-    above = clock > setting.vdd / 2
+    return settled_frequency(time, clock, setting.vdd)
+
+
+def settled_frequency(time, clock, vdd):
+    """Frequency over the measured periods of a clock, and how far the last differs from the first."""
+    last = FIRST_MEASURED_EDGE + MEASURED_PERIODS
+    above = clock > vdd / 2
     index = np.nonzero(~above[:-1] & above[1:])[0]
-    rises = time[index] + (setting.vdd / 2 - clock[index]) * (time[index + 1] - time[index]) / (clock[index + 1] - clock[index])
+    rises = time[index] + (vdd / 2 - clock[index]) * (time[index + 1] - time[index]) / (clock[index + 1] - clock[index])
     if len(rises) < last:
         raise SimulationError(f"only {len(rises)} rising CLK edges in the whole circuit, {last} needed")
     periods = np.diff(rises[FIRST_MEASURED_EDGE - 1:last])
