@@ -15,7 +15,7 @@ def main():
     setting = Setting.from_environment()
     values, details = parameters(setting)
     corner = Corner.from_values(values)
-    noise = spectra(setting, corner, (details["dc"]["trip_h_v"], details["dc"]["trip_l_v"]))
+    noise = spectra(setting, corner, details["dc"])
     result = jitter(corner, noise)
 
     # ngspice has no periodic noise analysis, so every figure here is an estimate

@@ -283,8 +283,12 @@ xlatch S R enb rst q qb CLK VDD 0 himosc_latch
 cclk_load CLK 0 50f
 {wiring(os.path.join(ROOT, "spice", "himosc.spice"))}
 
-* bench drive of vcap, held at the start level until 1 us
-bstart drive 0 i = (v(drive) - {start:.6f}) * (time < 0.5u ? 1m : 0)
+* Hold the drive at its start level through a switch that opens at 0.5 us. A weak hold let the
+* drive's dependence on q upset gmin and source stepping at some temperatures.
+vstart_level start_level 0 {start:.6f}
+vstart_control start_control 0 pwl(0 1 0.5u 1 0.55u 0)
+sstart drive start_level start_control 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
 xdrive_cap drive 0 himosc_tcap
 xdrive_well drive 0 himosc_well
 {chr(10).join(cw_vcap).replace(" vcap ", " drive ")}

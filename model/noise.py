@@ -10,14 +10,14 @@ from .oscillator import charge_time, discharge_time, period, slopes, window
 LOW_LIMIT_OF_CLOCK = 0.1
 
 
-def spectra(setting, corner, trips, range_b=False):
+def spectra(setting, corner, dc, range_b=False):
     """Noise spectra: source and sink current at mid-window, and each comparator at its trip point."""
     middle = 0.5 * (corner.vth_v + corner.vtl_v)
     body = core(setting, range_b).replace("xcmph vcap vth R", "xcmph in_h vth R").replace("xcmpl vtl vcap S", "xcmpl vtl in_l S") + f"""
 cw_r R 0 10f
 cw_s S 0 10f
-vin_h in_h 0 dc {trips[0]:.7f} ac 1
-vin_l in_l 0 dc {trips[1]:.7f} ac 1
+vin_h in_h 0 dc {dc["trip_h_v"]:.7f} ac 1
+vin_l in_l 0 dc {dc["trip_l_v"]:.7f} ac 1
 vq qs 0 {setting.vdd}
 vqb qbs 0 0
 rq qs q 2k
