@@ -11,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --preinit 'set top_is_subckt 1; s
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists layouts rules pictures freq crossed test check clean
+.PHONY: all netlists layouts rules pictures datasheet plots freq crossed test check clean
 
 all: netlists layouts freq
 
@@ -44,6 +44,16 @@ rules: $(LAYOUTS)
 pictures: $(LAYOUTS)
 	@for cell in $(DRAWN); do python3 layout/plot_layout.py cell build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 	python3 layout/plot_layout.py core $(LAYOUTS) doc/himosc_core_layout.png
+
+# datasheet table and plots from a signoff run folder, with the commit that the run was made on
+RUN ?= build/signoff/himosc
+datasheet:
+	@test -n "$(COMMIT)" || { echo "give the run's commit: make datasheet RUN=$(RUN) COMMIT=..."; exit 1; }
+	python3 doc/datasheet_table.py $(RUN) $(COMMIT)
+
+plots:
+	@test -n "$(COMMIT)" || { echo "give the run's commit: make plots RUN=$(RUN) COMMIT=..."; exit 1; }
+	python3 doc/plots.py $(RUN) $(COMMIT) $(PLOT_FLAGS)
 
 # range A frequency at typical
 freq: netlists
