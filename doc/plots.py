@@ -123,7 +123,7 @@ def plot_temperature(source, vdd, model_path, path):
 
     caption = (f"CLK frequency against temperature at each corner's process and supply. "
                f"The points are the drift bench's settled range A frequencies "
-               f"({source.describe('drift', list(points))}).")
+               f"({source.describe('drift', list(points))}). The drift bench runs range A alone.")
     if model:
         caption += f" The lines are the behavioural model's sweep ({model_path})."
     else:
