@@ -16,6 +16,7 @@ import datasheet_table  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 TEMPERATURES = (-20, 5, 27, 55, 85)
+# keep these at the tcap_cv deck's ramp (V/s) and the thresholds at VREF = 1.2 V
 TCAP_RAMP = 1e4
 WINDOW = (0.40, 0.75)
 SIZE = (8, 5)
