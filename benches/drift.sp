@@ -14,7 +14,7 @@ set num_threads=1
 foreach celsius -20 5 27 55 85
   set temp = $celsius
   delete all
-  stop when time = 80u
+  stop when time > 80u
   tran 50n 300u
   let now = 80u
   while now < 280u
@@ -27,7 +27,8 @@ foreach celsius -20 5 27 55 85
     end
     let now = now + 2u
     set stop_time = "$&now"
-    stop when time = $stop_time
+    delete all
+    stop when time > $stop_time
     resume
   end
   wrdata drift_$celsius v(CLK)

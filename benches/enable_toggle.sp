@@ -13,7 +13,8 @@ cen_edge EN 0 1p
 set num_threads=1
 
 * run past the hold-off and four settled periods
-stop when time = 110u
+delete all
+stop when time > 110u
 tran 50n 230u
 meas tran rise_a when v(CLK)=vhalf rise=4
 meas tran rise_b when v(CLK)=vhalf rise=6
@@ -27,16 +28,19 @@ while target < 110.2u
   let target = target + period
 end
 set off_time = "$&target"
-stop when time = $off_time
+delete all
+stop when time > $off_time
 resume
 alter ven_ctl dc = 0
 
 * raise EN again 15 us after the high phase has ended
 let target = target + 0.7 * half + 15u
 set on_time = "$&target"
-stop when time = $on_time
+delete all
+stop when time > $on_time
 resume
 alter ven_ctl dc = 1
+delete all
 resume
 wrdata enable_toggle.txt v(CLK) v(EN) v(xdut.stop)
 .endc

@@ -11,7 +11,8 @@ set num_threads=1
 
 * run range A in steps of 2 us until both the seventh rising edge and the fifth past the 50 us
 * start-up budget are in, the later of which ends the fourth measured period
-stop when time = 80u
+delete all
+stop when time > 80u
 tran 50n 400u
 let now = 80u
 while now < 300u
@@ -24,7 +25,8 @@ while now < 300u
   end
   let now = now + 2u
   set stop_time = "$&now"
-  stop when time = $stop_time
+  delete all
+  stop when time > $stop_time
   resume
 end
 
@@ -41,7 +43,8 @@ while now < 390u
   end
   let now = now + 5u
   set stop_time = "$&now"
-  stop when time = $stop_time
+  delete all
+  stop when time > $stop_time
   resume
 end
 wrdata freq_a.txt v(CLK) i(vsupply) i(vref) v(xdut.pbias) v(xdut.nbias) v(xdut.vth) v(xdut.vtl) v(VDD) v(RANGE)

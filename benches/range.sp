@@ -9,7 +9,8 @@ vsupply vdd_src 0 {vdd}
 .control
 set num_threads=1
 * run range A past the start-up budget and three more rising edges
-stop when time = 110u
+delete all
+stop when time > 110u
 tran 50n 700u
 meas tran rise1 when v(CLK)=vhalf rise=1 td=50u
 meas tran rise3 when v(CLK)=vhalf rise=3 td=50u
@@ -73,7 +74,8 @@ while k < 6
     let target = target + 2 * half
   end
   set target_time = "$&target"
-  stop when time = $target_time
+  delete all
+  stop when time > $target_time
   resume
   if to_range[k] = 1
     alter vrange_ctl dc = 1
@@ -82,7 +84,8 @@ while k < 6
   end
   let now = target + dwell[k]
   set stop_time = "$&now"
-  stop when time = $stop_time
+  delete all
+  stop when time > $stop_time
   resume
   let k = k + 1
 end

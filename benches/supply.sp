@@ -12,7 +12,8 @@ csupply VDD 0 1u
 .control
 set num_threads=1
 * range A from the corner's own supply through 2.7, 3.0 and 3.3 V, then range B at 3.3, 3.0 and 2.7 V
-stop when time = 110u
+delete all
+stop when time > 110u
 tran 50n 1400u
 meas tran rise1 when v(CLK)=vhalf rise=1 td=50u
 meas tran rise3 when v(CLK)=vhalf rise=3 td=50u
@@ -47,7 +48,8 @@ while step < 6
     let now = now + dwell_b
   end
   set stop_time = "$&now"
-  stop when time = $stop_time
+  delete all
+  stop when time > $stop_time
   resume
   let step = step + 1
 end

@@ -41,6 +41,7 @@ let index = 0
 foreach celsius -20 5 27 55 85
   option temp=$celsius
   tran 0.1u 100u 0 0.1u
+  wrdata tcap_cv_$celsius i(vwhole)
 
   * integrate the charge that each ramp moves across the window
   let tlow = vtl/ramp

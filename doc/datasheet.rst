@@ -181,9 +181,7 @@ Each row is marked by the netlist that its bench simulated:
 Plots
 -----
 
-The C-V curve and the inner nodes of the start-up come from runs of the ``tcap_cv`` and
-``startup`` decks with one more ``wrdata`` line each, because the benches themselves write
-neither. Every other plot is drawn from the same signoff run as the table.
+Every plot is drawn from the same signoff run as the table.
 
 .. include:: datasheet_plots.rst
 

@@ -325,3 +325,17 @@ transient fallback. Cause: in stop, MB1 of the latch's reset gate is off, so the
 and pb2 of that PMOS stack were set by leakage alone. Fix: two 0.5/2 um NMOS ties hold pb1 and pb2
 at VSS while stopped, where qi is held low too, so no current flows. The sample's operating point
 then converges by dynamic gmin stepping, and latch_logic passes at every corner.
+
+A missed stop point ran freq_a past its range switch
+-----------------------------------------------------
+
+After the latch ties were added, freq_a at ss_cold ended with "RANGE must start low and rise
+once": the whole 400 us ran in range A. Cause: the deck paused with ``stop when time = X``, which
+holds only at a time point placed exactly on X. Between 88 and 90 us the step fell to tens of
+picoseconds for several minutes of CPU time, the pause at 90 us was never met, and the run went on
+to its end before the deck could switch RANGE. The same deck with the kit's own start-up file
+crawled at 86.7 us instead and recovered, so the crawl follows the time-step history, which any
+change to the circuit moves. Fix: every whole-circuit deck pauses with ``stop when time > X`` and
+clears the previous condition with ``delete all`` first, so a pause needs no time point on X. The
+freq_a run at ss_cold then took 190 s with no crawl and gave the same figures as before to five
+digits (95122 Hz, ratio_ba 0.25068).
