@@ -34,16 +34,30 @@ def corner_file(run, range_name):
 
 
 def sweep(csv_path, folders):
-    """Frequency against temperature in both ranges, from the parameters alone."""
-    rows = []
+    """Frequency against temperature in both ranges, from the parameters alone.
+
+    A point may be run again in a later folder: the last complete run of each corner and
+    temperature counts, and a point with no complete run fails.
+    """
+    points, missing = {}, set()
     for folder in folders:
         for run in runs(folder):
             match = re.fullmatch(r"(\w+?)_temp_(-?[\d.]+)", os.path.basename(run))
             if not match:
                 raise ParameterError(f"{run} is not a temperature point")
-            for range_name in ("a", "b"):
-                corner = Corner.from_values(load(corner_file(run, range_name)))
-                rows.append((match[1], range_name.upper(), float(match[2]), frequency(corner)))
+            key = (match[1], float(match[2]))
+            if not glob.glob(os.path.join(run, "model_*_b.txt")):
+                missing.add(key)
+                continue
+            points[key] = run
+    lost = sorted(missing - set(points))
+    if lost:
+        raise ParameterError(f"no complete run at {', '.join(f'{name} {temp:g} C' for name, temp in lost)}")
+    rows = []
+    for (name, temp), run in points.items():
+        for range_name in ("a", "b"):
+            corner = Corner.from_values(load(corner_file(run, range_name)))
+            rows.append((name, range_name.upper(), temp, frequency(corner)))
     rows.sort(key=lambda row: (row[0], row[1], row[2]))
     os.makedirs(os.path.dirname(csv_path) or ".", exist_ok=True)
     with open(csv_path, "w", newline="", encoding="utf-8") as handle:
