@@ -157,10 +157,10 @@ vhold vcap 0 0.55
 op
 print v(vth) v(vtl)
 wrdata thresholds.txt v(vth) v(vtl)
-let trip_h_lo = v(vth) - 0.02
-let trip_h_hi = v(vth) + 0.02
-let trip_l_lo = v(vtl) - 0.02
-let trip_l_hi = v(vtl) + 0.02
+let trip_h_lo = v(vth) - 0.004
+let trip_h_hi = v(vth) + 0.004
+let trip_l_lo = v(vtl) - 0.004
+let trip_l_hi = v(vtl) + 0.004
 set trip_h_lo = "$&trip_h_lo"
 set trip_h_hi = "$&trip_h_hi"
 set trip_l_lo = "$&trip_l_lo"
@@ -174,20 +174,19 @@ alter vqb dc = {setting.vdd}
 dc vhold 0.3 0.85 0.05
 wrdata sink.txt i(vhold)
 
-* trip points of both comparators, found in 0.5 mV steps over 20 mV each side, which holds their
-* offsets under mismatch, and then read in 10 uV steps
-dc vhold $trip_h_lo $trip_h_hi 0.0005
+* trip points of both comparators, found in 0.25 mV steps and then read in 10 uV steps
+dc vhold $trip_h_lo $trip_h_hi 0.00025
 meas dc coarse_h when v(R)={half} rise=1
-let fine_lo = coarse_h - 0.0006
-let fine_hi = coarse_h + 0.0006
+let fine_lo = coarse_h - 0.0004
+let fine_hi = coarse_h + 0.0004
 set fine_lo = "$&fine_lo"
 set fine_hi = "$&fine_hi"
 dc vhold $fine_lo $fine_hi 0.00001
 wrdata trip_h.txt v(R)
-dc vhold $trip_l_lo $trip_l_hi 0.0005
+dc vhold $trip_l_lo $trip_l_hi 0.00025
 meas dc coarse_l when v(S)={half} fall=1
-let fine_lo = coarse_l - 0.0006
-let fine_hi = coarse_l + 0.0006
+let fine_lo = coarse_l - 0.0004
+let fine_hi = coarse_l + 0.0004
 set fine_lo = "$&fine_lo"
 set fine_hi = "$&fine_hi"
 dc vhold $fine_lo $fine_hi 0.00001
@@ -284,13 +283,12 @@ xlatch S R enb rst q qb CLK VDD 0 himosc_latch
 cclk_load CLK 0 50f
 {wiring(os.path.join(ROOT, "spice", "himosc.spice"))}
 
-* Hold the drive at its start level through a switch that opens at 0.5 us. A weak hold, or one of
-* 1 ohm, let gmin and source stepping fail at some temperatures, and the transient fallback then
-* ended with the reference in another state.
+* Hold the drive at its start level through a switch that opens at 0.5 us. A weak hold let the
+* drive's dependence on q upset gmin and source stepping at some temperatures.
 vstart_level start_level 0 {start:.6f}
 vstart_control start_control 0 pwl(0 1 0.5u 1 0.55u 0)
 sstart drive start_level start_control 0 hold_switch
-.model hold_switch sw vt=0.5 vh=0.1 ron=1m roff=1e13
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
 xdrive_cap drive 0 himosc_tcap
 xdrive_well drive 0 himosc_well
 {chr(10).join(cw_vcap).replace(" vcap ", " drive ")}
