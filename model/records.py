@@ -37,7 +37,7 @@ def sweep(csv_path, folders):
     """Frequency against temperature in both ranges, from the parameters alone.
 
     A point may be run again in a later folder: the last complete run of each corner and
-    temperature counts, and a point with no complete run fails.
+    temperature counts. A point with no complete run is left out of the file and fails.
     """
     points, missing = {}, set()
     for folder in folders:
@@ -51,8 +51,6 @@ def sweep(csv_path, folders):
                 continue
             points[key] = run
     lost = sorted(missing - set(points))
-    if lost:
-        raise ParameterError(f"no complete run at {', '.join(f'{name} {temp:g} C' for name, temp in lost)}")
     rows = []
     for (name, temp), run in points.items():
         for range_name in ("a", "b"):
@@ -67,15 +65,20 @@ def sweep(csv_path, folders):
     print(f"records: {len(rows)} points in {csv_path}")
 
     # box drift over -20 to 85 C against the 27 C value, interpolated
-    print("| Corner | Range | -20 C | 27 C | 85 C | Box drift ppm/C |")
-    print("|---|---|---|---|---|---|")
+    print("| Corner | Range | Coldest | 27 C | Hottest | Box drift ppm/C | Points |")
+    print("|---|---|---|---|---|---|---|")
     for name in sorted({row[0] for row in rows}):
         for range_name in ("A", "B"):
             points = [(temp, freq) for corner, rng, temp, freq in rows if corner == name and rng == range_name]
             temps, freqs = np.array(points).T
             middle = float(np.interp(27, temps, freqs))
             box = (freqs.max() - freqs.min()) / (middle * (temps.max() - temps.min())) * 1e6
-            print(f"| {name} | {range_name} | {freqs[0]:.1f} Hz | {middle:.1f} Hz | {freqs[-1]:.1f} Hz | {box:.0f} |")
+            print(f"| {name} | {range_name} | {freqs[0]:.1f} Hz at {temps[0]:g} C | {middle:.1f} Hz | "
+                  f"{freqs[-1]:.1f} Hz at {temps[-1]:g} C | {box:.0f} | {len(temps)} |")
+
+    # write what is complete, then fail on any point without a complete run
+    if lost:
+        raise ParameterError(f"no complete run at {', '.join(f'{name} {temp:g} C' for name, temp in lost)}")
 
 
 def samples(folder, range_name):

@@ -1,0 +1,383 @@
+Behavioural model
+=================
+
+The model in ``model/`` computes the clock period of himosc from a few parameters that block
+benches measure at the same corner. Each half period is written on its own, with its own current,
+comparator delay at its own slope, offset and injection:
+
+.. code-block:: text
+
+   Q_window    = Ceff (V_TH - V_TL) + C_TH vos_h + C_TL vos_l
+   T_charge    = (I_snk td_l + qinj_l + Q_window) / I_src + td_h
+   T_discharge = (I_src td_h + qinj_h + Q_window) / I_snk + td_l
+   f           = 1 / (T_charge + T_discharge)
+
+Ceff is the charge that vcap takes across the window divided by the window. Comparator H trips at
+V_TH + vos_h and comparator L at V_TL - vos_l, so an offset adds its local capacitance times the
+offset to the window charge. Each delay runs from the trip point to q at half supply, and during
+it the phase's current carries vcap past the threshold. That charge must be returned by the
+other current before the window starts again. qinj is the charge that each turn-round leaves on
+vcap beyond an instant switch at the q edge, from the threshold crossing before the edge to the
+one after it. It holds the steering gates' delay, the charge of the steering switches and the
+comparators' kick. With equal currents and no delay, offset or injection the period is
+2 Ceff (V_TH - V_TL) / I.
+
+Parameters
+----------
+
+A corner's parameters are one plain file of ``name = value`` lines, the unit in each name, and
+lines starting with ``#`` are comments. ``model.load`` reads a file and fails with a message that
+names the file and the line on a missing file, a missing, unknown, repeated or garbled value, a
+current, capacitance or delay that is not positive, or V_TL not below V_TH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Meaning
+     - Deck
+   * - ``vth_v``, ``vtl_v``
+     - thresholds as vcap crosses them, each the mean of its rising and falling crossing
+     - ``model_edges``
+   * - ``ceff_f``
+     - window charge of the capacitor, its well estimate and the core's vcap wiring
+       (``model_tcap``), plus the loads on vcap over the window, over the window
+     - ``model_tcap``, ``model_edges``
+   * - ``cth_f``, ``ctl_f``
+     - local capacitance at each threshold, with the same loads
+     - ``model_tcap``, ``model_edges``
+   * - ``isrc_a``, ``isnk_a``
+     - charge cell's source and sink current, averaged over the window with vcap held
+     - ``model_dc``
+   * - ``td_h_s``, ``td_l_s``
+     - delay from each comparator's trip point to q at half supply
+     - ``model_edges``
+   * - ``vos_h_v``, ``vos_l_v``
+     - each comparator's trip point against its threshold, in DC
+     - ``model_dc``
+   * - ``qinj_h_c``, ``qinj_l_c``
+     - turn-round charge at the edge that V_TH and V_TL start
+     - ``model_edges``
+
+The decks are written by ``model/blocks.py`` into the run folder, each with the kit's
+``.spiceinit`` beside it, and use the corner's models and the cells from ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``. The drawn comparator and charge cell are simulated from their extracted
+netlists, as in the whole-circuit benches.
+
+``model_dc``
+   The reference, the ladder and both followers, both comparators and the charge cell, with vcap
+   held by a source and q driven through 2 kohm. It gives the thresholds at the operating point,
+   the source and sink current from 0.30 to 0.85 V, and each comparator's trip point, found in
+   0.25 mV steps and read in 10 uV steps.
+
+``model_tcap``
+   The timing capacitor, its well estimate and the core's 40 fF vcap wiring on a 10 kV/s ramp,
+   as in ``tcap_cv``, at the corner's temperature.
+
+``model_edges``
+   The reference, thresholds, comparators, latch and charge cell, with the wiring estimates of
+   ``spice/himosc.spice``. vcap follows a drive node outside the IP that holds a copy of the
+   timing capacitor and is charged by the DC currents of ``model_dc`` while q is high and
+   discharged while q is low. vcap therefore turns round at each q edge and crosses each
+   threshold at the loop's own slope, while an ammeter gives the charge that the cell and the
+   comparators deliver. One cycle gives both delays, both injections, the loads' charge over the
+   window on each ramp and the thresholds as crossed.
+
+Model bench
+-----------
+
+``benches/model.py`` is the command bench ``model`` of ``signoff/himosc.toml``. At each corner it
+runs the three decks, writes ``model_CORNER.txt`` into the run folder, reads it back and
+computes the model frequency. Then it runs the whole circuit in range A in the fixture of the
+whole-circuit benches and measures the two periods from the third to the fifth rising CLK edge.
+It prints ``freq_model_hz``, ``freq_transistor_hz``, ``freq_error_pct``, which the row
+``model_error`` holds within 1%, and every parameter in the units of the datasheet. It exits
+non-zero when a deck fails, an operating point needs ngspice's transient fallback or a value
+cannot be read. To run it at one corner::
+
+    signoff sim signoff/himosc.toml model --corner tt
+
+``settle_pct`` is the change from the first to the second measured period. The whole-circuit
+period is still settling by about 0.04% there, which sets how far the two frequencies can be
+compared.
+
+Results
+-------
+
+From ``signoff sim signoff/himosc.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 1`` on
+commit 3be6ddc, whose model and benches are those of d5b185d. The comparator and the charge cell are extracted, the other leaves schematic, in
+the decks and in the whole circuit alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Model frequency
+     - 96421 Hz
+     - 95240 Hz
+     - 96362 Hz
+   * - Transistor frequency
+     - 96356 Hz
+     - 95134 Hz
+     - 96306 Hz
+   * - Error (row ``model_error``, at most 1%)
+     - 0.067%
+     - 0.111%
+     - 0.058%
+   * - Ceff, loads included
+     - 5.319 pF
+     - 4.117 pF
+     - 7.124 pF
+   * - Loads on vcap
+     - 81.0 fF
+     - 79.8 fF
+     - 82.8 fF
+   * - Source and sink current
+     - 401.5 and 404.3 nA
+     - 312.1 and 315.7 nA
+     - 526.7 and 528.4 nA
+   * - td_h and td_l
+     - 330.3 and 234.0 ns
+     - 368.8 and 285.5 ns
+     - 266.6 and 194.5 ns
+   * - vos_h and vos_l
+     - -0.070 and -0.078 mV
+     - -0.005 and -0.005 mV
+     - -0.150 and -0.171 mV
+   * - qinj_h and qinj_l
+     - 1.73 and -1.05 fC
+     - 2.54 and -1.01 fC
+     - 0.58 and 1.55 fC
+   * - Model duty
+     - 50.14%
+     - 50.23%
+     - 50.09%
+   * - ngspice CPU time of the bench
+     - 142 s
+     - 184 s
+     - 150 s
+
+The whole-circuit run takes about 100 s of each, to the fifth rising CLK edge at 86 to 88 us.
+The same bench took 137, 142 and 126 s on commit 3b833a4 on a less loaded machine.
+
+Each term was checked against the transistor waveform at tt. The freq_a fixture was run to
+100 us outside signoff, on the same circuit, with vcap, V_TH, V_TL and q saved, and the table
+gives one period from 84.1 us on, in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Span
+     - Transistors
+     - Model
+   * - q rises to vcap up through V_TL
+     - 243.5
+     - 233.7
+   * - vcap up across the window
+     - 4619.5
+     - 4638.7
+   * - vcap up through V_TH to q falling
+     - 330.2
+     - 328.9
+   * - q falls to vcap down through V_TH
+     - 327.0
+     - 330.9
+   * - vcap down across the window
+     - 4624.4
+     - 4607.2
+   * - vcap down through V_TL to q rising
+     - 236.4
+     - 233.3
+   * - Period
+     - 10381.1
+     - 10372.7
+
+The two windows differ in the loop because the thresholds move with the comparators' kick: V_TH
+is 0.9 mV above its DC value when vcap rises through it and 1.2 mV above when it falls back,
+and V_TL 0.9 mV below when vcap falls through it. The model takes one value for each threshold,
+the mean of its two crossings, so that the window error of one half cancels that of the other.
+With the DC thresholds and without the loads on vcap the model ran 0.6 to 0.7% fast at tt.
+
+Note that the voltage overshoot above V_TH differs more than its time. The model gives
+I td_h / C_TH = 16.1 mV and the loop 14.5 mV, because the capacitance still rises above V_TH.
+The charge, and so the time, is the same.
+
+Records
+-------
+
+The records below are too long for CI. Each is a make target that runs a command bench of its
+own through ``signoff sim`` and that no row uses: ``model_params`` (the model in both ranges from
+the block decks alone) and ``model_noise`` (the jitter estimates).
+
+Temperature sweep
+~~~~~~~~~~~~~~~~~
+
+``make model-sweep`` runs ``model_params`` at every 5 C from -20 to 85 C at each corner's
+process and supply, and ``python3 -m model.records sweep`` writes ``build/model/sweep.csv``
+(columns corner, range, temp_c, freq_hz) for a plot of frequency against temperature and prints
+the table below. The figures are the model's, from the block decks alone, in both ranges.
+
+The sweep was run at tt and ss_cold, in these runs of ``signoff sim signoff/himosc.toml
+model_params --samples 0 -j 1`` with ``--corner`` and ``--at temp=...`` as the target gives them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperatures
+     - Model code
+   * - tt
+     - -20 to 70 C, but for -5, 0, 20 and 55 C
+     - commit 3b833a4
+   * - tt
+     - -5, 0, 20, 25, 55, 75 and 80 C
+     - commit d5b185d
+   * - ss_cold
+     - -20 to 40 C, but for 20 C
+     - commit 3be6ddc
+   * - ss_cold
+     - 45 to 85 C
+     - commit d5b185d
+
+The earlier code differs only in how ``model_edges`` holds its drive before it starts. At tt and
+25 C both gave the same range A frequency within 3e-7. tt at 85 C and ss_cold at 20 C have no
+value, because the operating point of ``model_edges`` needed the transient fallback there (see
+the open points), and ff_hot was not run. Then ``python3 -m model.records sweep
+build/model/sweep.csv`` with the five run folders gave the table below and exits non-zero for
+the two missing points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Coldest
+     - 27 C
+     - Hottest
+     - Box drift over the points, ppm/C
+   * - tt
+     - A
+     - 95457 Hz at -20 C
+     - 96419 Hz
+     - 95703 Hz at 80 C
+     - 100
+   * - tt
+     - B
+     - 23930 Hz at -20 C
+     - 24178 Hz
+     - 24008 Hz at 80 C
+     - 103
+   * - ss_cold
+     - A
+     - 95240 Hz at -20 C
+     - 97048 Hz
+     - 95744 Hz at 85 C
+     - 178
+   * - ss_cold
+     - B
+     - 23895 Hz at -20 C
+     - 24363 Hz
+     - 24041 Hz at 85 C
+     - 183
+
+The 27 C value is interpolated between 25 and 30 C. The model's frequency peaks between 25 and
+30 C at both corners and falls by 0.7 to 1.9% towards each end, and the ratio of range B to
+range A stays between 0.2507 and 0.2511 at every point.
+
+Frequency yield
+~~~~~~~~~~~~~~~
+
+``make model-yield`` runs ``model_params`` at tt for 10 fixed-seed mismatch samples (the kit's
+mismatch models, seeds as signoff draws them), and at ss_cold and ff_hot with 3.0 V and 27 C,
+the conditions of the spread rows. ``python3 -m model.records yield`` then takes the 10 sampled
+parameter sets of each range as a normal distribution with their mean and covariance, so that
+the correlation between parameters that share a device (the two currents share the reference)
+is kept, and draws 1000 parameter sets from it with a fixed seed (numpy's default generator,
+seed 1). The model gives a frequency for each. For ss_cold and ff_hot the same deviations are
+added to that corner's parameters. The result is an estimate: ten samples give the covariance
+only roughly, and the model leaves out what the block decks do not hold.
+
+No yield has been estimated yet. The first run of ``make model-yield`` (commit 3be6ddc, stopped
+after eight samples) gave complete parameters for samples 2 and 5 only. In samples 1 and 6 a
+comparator's offset under mismatch lay outside the ±4 mV in which ``model_dc`` searches for the
+trip point, and in samples 3, 4 and 7 the operating point of ``model_edges`` needed ngspice's
+transient fallback, which the bench refuses. A search of ±20 mV with the drive held through
+1 mohm instead of 1 ohm (commit 2fd82a1) let sample 4 converge but not samples 3 and 7, and
+ss_cold itself then needed the fallback, so it was withdrawn (commit d5b185d). The yield stays
+open until ``model_edges`` has an operating point that does not depend on such details (see
+below).
+
+Jitter estimate
+~~~~~~~~~~~~~~~
+
+``make model-jitter`` runs ``signoff sim signoff/himosc.toml model_noise --corner
+tt,ss_cold,ff_hot --samples 0`` (here with ``-j 1``, on commit 3be6ddc). ngspice has no periodic
+noise analysis and its devices are silent in a transient, so every figure below is an estimate
+from ``.noise`` at operating points of the loop. The deck ``model_noise`` solves with the sparse
+solver, because KLU breaks ``.noise``. It takes the noise current of the charge cell at
+mid-window in each phase, and the input-referred noise of each comparator held at its trip
+point, which carries the noise of its threshold (ladder and follower) too.
+
+* Each crossing adds the comparator's input noise, integrated from a tenth of the clock frequency
+  up to the comparator's own corner 1/(2 pi td), over the local slope of vcap.
+* Each half period adds the charge that the current's noise carries over its length, the
+  integral of S_I(f) sin^2(pi f T) / (pi f)^2 from 1 Hz, over the current.
+* Long-term jitter over N periods treats the current noise and both thresholds' noise below half
+  the clock frequency as a fractional frequency error, with the same integral over N periods, and
+  adds the comparators' crossing jitter N times. Its one-period value is not the period jitter,
+  because the two split the spectrum differently.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (rms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Period jitter
+     - 6.33 ns
+     - 6.36 ns
+     - 5.77 ns
+   * - from comparator H, L
+     - 3.32, 1.62 ns
+     - 2.86, 1.75 ns
+     - 3.37, 1.65 ns
+   * - from the source, sink current
+     - 3.63, 3.63 ns
+     - 3.65, 3.98 ns
+     - 3.04, 3.16 ns
+   * - Long-term, 10 periods
+     - 35.7 ns
+     - 38.0 ns
+     - 33.8 ns
+   * - Long-term, 100 periods
+     - 214 ns
+     - 222 ns
+     - 211 ns
+   * - Long-term, 1000 periods
+     - 1.59 us
+     - 1.62 us
+     - 1.59 us
+
+The period jitter is about 0.06% of the period. The current's noise at 1 kHz is about
+1.5 pA/sqrt(Hz), four times the shot noise of 400 nA, and its flicker part, together with the
+thresholds' flicker (15 uV/sqrt(Hz) at 1 Hz), makes the long-term jitter grow almost in
+proportion to N, to about 150 ppm of the elapsed time over 1000 periods.
+
+Open points
+-----------
+
+* The operating point of ``model_edges`` converges by gmin stepping at the three corners, but at
+  some temperatures (tt at -5, 0, 20, 55 and 80 C with the first drive hold, ss_cold at 20 C) and
+  in some mismatch samples only through the transient fallback, and which cases fail changes with
+  the drive's hold resistance. The fallback is not harmless: at ss_cold and 20 C it ended with
+  pbias at 1.643 V against 1.738 V in ``model_dc``, a reference in another state. The bench
+  therefore fails in those cases. Starting ``model_edges`` from the stopped state, as the
+  whole-circuit fixture does, would remove the ambiguity at the cost of about 30 us of simulated
+  start-up.
+* The model's range B frequency is compared with the transistor circuit by no bench. At tt and
+  27 C, ``model_params`` gives 24178 Hz (``--at temp=27``, the code of commit 3b833a4).
+* The jitter figures are estimates from ``.noise`` (see above), not a transient noise run.
