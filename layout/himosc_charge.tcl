@@ -94,6 +94,13 @@ set rows [list \
   [list VDD ntap $pcaps]]
 set ports {vcap q qb pbias pcasc nbias ncasc rngb stop VDD VSS}
 
+# timing nodes, bias lines and the nets that hold still while the clock runs
+# A bias line is routed only beside quiet nets, so that the steering edges reach it through the
+# devices alone. dref and dump are not quiet: they follow the sink legs at every edge.
+set critical_nets {vcap nc1 nc2 nc3 nc4 sc1 sc2 sc3 sc4 srcb1 snk1 srcbr snkr src1 snkb1 srcr snkbr}
+set bias_nets {pbias pcasc nbias ncasc}
+set quiet_nets {VDD VSS stop stopb rngb sm1 sm2 sm3 sm4 sm5 nm1 nm2 nm3 nm4 nm5}
+
 # pitches (um)
 set gap 1.5
 set pitch 1.0
@@ -184,6 +191,32 @@ for {set r 0} {$r < $nrows} {incr r} {
   set channel([expr {2 * $r + 1}]) [nets_of $up($r)]
 }
 
+# order the channels that hold a bias line
+# The critical nodes stay next to the devices, then come the other moving nets, one quiet net,
+# the bias lines and the other quiet nets. Without a critical node the bias lines come first.
+# Other channels keep their order, because regrouping them put q beside qb and slowed the
+# steering edges.
+proc by_class {nets} {
+  foreach group {critical quiet bias moving} { set $group {} }
+  foreach net $nets {
+    if {$net in $::critical_nets} {
+      lappend critical $net
+    } elseif {$net in $::quiet_nets} {
+      lappend quiet $net
+    } elseif {$net in $::bias_nets} {
+      lappend bias $net
+    } else {
+      lappend moving $net
+    }
+  }
+  if {$bias eq {}} { return $nets }
+  if {$critical eq {}} { return [concat $bias $quiet $moving] }
+  return [concat $critical $moving [lindex $quiet 0] $bias [lrange $quiet 1 end]]
+}
+for {set c 0} {$c < 2 * $nrows} {incr c} {
+  set channel($c) [by_class $channel($c)]
+}
+
 # stack the rows: gate tracks, tie, devices, drain tracks
 set y 0
 for {set r 0} {$r < $nrows} {incr r} {
@@ -253,8 +286,10 @@ for {set c 0} {$c < 2 * $nrows} {incr c} {
 # Put vcap, dump and the sink steering nodes on the spines next to the devices, because each
 # discharge pulls nc from dump up to vcap. Wire on the steering gates slows their edges and raises
 # the frequency, so they follow, in two groups of one phase each to keep their mutual coupling low.
-foreach net [concat {vcap dump nc1 nc2 nc3 nc4 srcb1 snk1 srcbr snkr src1 snkb1 srcr snkbr} [lsort [array names where]]] {
-  if {[llength $where($net)] > 1 && $net ni $spined} { lappend spined $net }
+# The bias spines follow between VSS and the other quiet spines.
+foreach net [concat {vcap dump nc1 nc2 nc3 nc4 srcb1 snk1 srcbr snkr src1 snkb1 srcr snkbr VSS} \
+    $bias_nets $quiet_nets [lsort [array names where]]] {
+  if {[info exists where($net)] && [llength $where($net)] > 1 && $net ni $spined} { lappend spined $net }
 }
 set k 0
 foreach net $spined {

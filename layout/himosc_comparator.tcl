@@ -54,6 +54,13 @@ set rows {
 }
 set ports {inp inn out pbias pcasc rng rngb stopb tail VDD VSS}
 
+# high-impedance nodes, bias lines and the nets that hold still while the clock runs
+# A bias line is routed only beside quiet nets, because out and d1 beside nlocal moved the local
+# bias copies by over 100 mV at every trip.
+set critical_nets {x1 o1 d1}
+set bias_nets {pbias pcasc pbias_local pcasc_local nlocal}
+set quiet_nets {VDD VSS stopb stop_local rng rngb r1 r2 b1 k1}
+
 # pitches (um)
 set gap 1.5
 set pitch 1.0
@@ -179,6 +186,38 @@ for {set r 0} {$r < $nrows} {incr r} {
   set channel([expr {2 * $r + 1}]) [nets_of $up($r)]
 }
 
+# order the channels that hold a bias line
+# The critical nodes stay next to the devices, then come the other moving nets, one quiet net,
+# the bias lines and the other quiet nets. Without a critical node the bias lines come first.
+# Other channels keep their order, because regrouping them put q beside qb and slowed the
+# steering edges.
+proc by_class {nets} {
+  foreach group {critical quiet bias moving} { set $group {} }
+  foreach net $nets {
+    if {$net in $::critical_nets} {
+      lappend critical $net
+    } elseif {$net in $::quiet_nets} {
+      lappend quiet $net
+    } elseif {$net in $::bias_nets} {
+      lappend bias $net
+    } else {
+      lappend moving $net
+    }
+  }
+  if {$bias eq {}} { return $nets }
+  if {$critical eq {}} { return [concat $bias $quiet $moving] }
+  return [concat $critical $moving [lindex $quiet 0] $bias [lrange $quiet 1 end]]
+}
+for {set c 0} {$c < 2 * $nrows} {incr c} {
+  set channel($c) [by_class $channel($c)]
+}
+
+# keep out away from tail in the first drain channel
+# out swings the full supply at a trip and tail carries it to both inputs, so VSS lies between.
+set first_drains {out VSS x1 d1 tail stop_local nlocal pbias_local pcasc_local}
+if {[lsort $first_drains] ne [lsort $channel(1)]} { error "channel 1 holds $channel(1)" }
+set channel(1) $first_drains
+
 # stack the rows: gate tracks, tie, devices, drain tracks
 set y 0
 for {set r 0} {$r < $nrows} {incr r} {
@@ -250,8 +289,10 @@ for {set c 0} {$c < 2 * $nrows} {incr c} {
   foreach net $channel($c) { lappend where($net) $c }
 }
 # Keep the high-impedance nodes on the spines next to the devices, to save wire capacitance.
-foreach net [concat {o1 x1 d1} [lsort [array names where]]] {
-  if {[llength $where($net)] > 1 && $net ni $spined} { lappend spined $net }
+# The bias spines follow between VSS and the other quiet spines, and a quiet spine keeps tail
+# away from out.
+foreach net [concat {o1 x1 d1 VSS} $bias_nets {VDD stopb stop_local rng tail rngb out} [lsort [array names where]]] {
+  if {[info exists where($net)] && [llength $where($net)] > 1 && $net ni $spined} { lappend spined $net }
 }
 set k 0
 foreach net $spined {
