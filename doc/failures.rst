@@ -339,3 +339,20 @@ change to the circuit moves. Fix: every whole-circuit deck pauses with ``stop wh
 clears the previous condition with ``delete all`` first, so a pause needs no time point on X. The
 freq_a run at ss_cold then took 190 s with no crawl and gave the same figures as before to five
 digits (95122 Hz, ratio_ba 0.25068).
+
+The bias line spikes were not the wiring
+----------------------------------------
+
+The third attempt at the bias ripple row moved the bias lines of the drawn comparator and charge
+cell beside quiet nets only. Taking every extracted coupling off the bias lines of a scratch copy
+of freq_a at tt still left 0.40 of the 0.46 mV, so the spikes that remain are charge from the
+charge cell's mirror gates at each steering edge, which layout cannot remove. The reordering did
+stop the comparators' local bias copies from being kicked by over 100 mV at every trip (nlocal went
+from 149 to 3 mV per trip), because out and d1 no longer run beside them.
+
+Two nets first taken as quiet are not. With dref counted as quiet, nbias was routed beside it
+(3.8 fF) and its ripple rose to 1.01 mV at tt, so dref and dump count as moving nets. Reordering
+every channel, not only those with a bias line, put q beside qb (2.4 to 10.7 fF) and out beside
+tail, which moved the frequency by -0.38% and raised the comparator delay to 296.2 ns. Only the
+channels that carry a bias line are reordered, the critical nodes stay next to the devices, and a
+quiet spine runs between tail and out.
