@@ -104,8 +104,8 @@ compared.
 Results
 -------
 
-From ``signoff sim signoff/himosc.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 1`` on
-commit 3be6ddc, whose model and benches are those of d5b185d. The comparator and the charge cell are extracted, the other leaves schematic, in
+From ``signoff sim signoff/himosc.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2`` on
+commit 666a8b0. The comparator and the charge cell are extracted, the other leaves schematic, in
 the decks and in the whole circuit alike.
 
 .. list-table::
@@ -116,56 +116,57 @@ the decks and in the whole circuit alike.
      - ss_cold
      - ff_hot
    * - Model frequency
-     - 96421 Hz
-     - 95240 Hz
-     - 96362 Hz
+     - 96396 Hz
+     - 95200 Hz
+     - 96355 Hz
    * - Transistor frequency
-     - 96356 Hz
-     - 95134 Hz
-     - 96306 Hz
+     - 96324 Hz
+     - 95086 Hz
+     - 96294 Hz
    * - Error (row ``model_error``, at most 1%)
-     - 0.067%
-     - 0.111%
-     - 0.058%
+     - 0.075%
+     - 0.119%
+     - 0.063%
    * - Ceff, loads included
      - 5.319 pF
      - 4.117 pF
      - 7.124 pF
    * - Loads on vcap
-     - 81.0 fF
-     - 79.8 fF
-     - 82.8 fF
+     - 81.1 fF
+     - 79.9 fF
+     - 82.9 fF
    * - Source and sink current
      - 401.5 and 404.3 nA
      - 312.1 and 315.7 nA
      - 526.7 and 528.4 nA
    * - td_h and td_l
-     - 330.3 and 234.0 ns
-     - 368.8 and 285.5 ns
-     - 266.6 and 194.5 ns
+     - 331.4 and 233.9 ns
+     - 370.3 and 285.7 ns
+     - 267.1 and 194.0 ns
    * - vos_h and vos_l
      - -0.070 and -0.078 mV
      - -0.005 and -0.005 mV
      - -0.150 and -0.171 mV
    * - qinj_h and qinj_l
-     - 1.73 and -1.05 fC
-     - 2.54 and -1.01 fC
-     - 0.58 and 1.55 fC
+     - 1.74 and -0.56 fC
+     - 2.56 and -0.58 fC
+     - 0.59 and 2.09 fC
    * - Model duty
      - 50.14%
-     - 50.23%
-     - 50.09%
+     - 50.24%
+     - 50.10%
    * - ngspice CPU time of the bench
-     - 142 s
-     - 184 s
-     - 150 s
+     - 140 s
+     - 159 s
+     - 139 s
 
 The whole-circuit run takes about 100 s of each, to the fifth rising CLK edge at 86 to 88 us.
-The same bench took 137, 142 and 126 s on commit 3b833a4 on a less loaded machine.
+On commit 3be6ddc, before the drawn comparator and charge cell last changed, the errors were
+0.067%, 0.111% and 0.058%.
 
-Each term was checked against the transistor waveform at tt. The freq_a fixture was run to
-100 us outside signoff, on the same circuit, with vcap, V_TH, V_TL and q saved, and the table
-gives one period from 84.1 us on, in ns:
+Each term was checked against the transistor waveform at tt, on the circuit of commit 3be6ddc
+and that commit's model parameters. The freq_a fixture was run to 100 us outside signoff with
+vcap, V_TH, V_TL and q saved, and the table gives one period from 84.1 us on, in ns:
 
 .. list-table::
    :header-rows: 1
