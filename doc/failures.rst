@@ -356,3 +356,31 @@ every channel, not only those with a bias line, put q beside qb (2.4 to 10.7 fF)
 tail, which moved the frequency by -0.38% and raised the comparator delay to 296.2 ns. Only the
 channels that carry a bias line are reordered, the critical nodes stay next to the devices, and a
 quiet spine runs between tail and out.
+
+The model's edge deck ran past each threshold
+---------------------------------------------
+
+The first edge deck of the model drove vcap on a fixed ramp that ran 3 us past each threshold,
+down to 0.08 V, and read the injection at V_TL as -5.4 fC against about +3 fC implied by the loop.
+Fix: vcap follows a copy of the timing capacitor charged by the DC currents of the charge cell, so
+it turns round at each q edge as the loop does.
+
+The model ran fast on DC thresholds
+-----------------------------------
+
+With the thresholds from the DC operating point and no loads on vcap, the model ran 0.57 to 0.72%
+fast at tt. Cause: the comparators kick the follower outputs by 2 to 4 mV, so V_TH sits 0.9 to
+1.2 mV high and V_TL up to 0.9 mV low when vcap crosses them, and the charge cell and comparator
+inputs add 81 fF to vcap. Fix: the thresholds are taken as vcap crosses them, and the loads' window
+charge is added to Ceff. A 0.2 mV trip sweep also gave offsets of exactly half a step, so a second
+sweep reads them in 10 uV steps.
+
+The model's edge deck needs the transient fallback at some temperatures
+------------------------------------------------------------------------
+
+With its vcap drive held through 1 ohm or 1 mohm, gmin and source stepping of the model's edge deck
+fail at some temperatures (tt at 85 C, ss_cold at 20 C) and in some mismatch samples. The fallback
+is not harmless: at ss_cold and 20 C it ended with pbias at 1.643 V against 1.738 V in DC, a
+reference in another state. The bench therefore refuses such a point, which leaves the yield
+record and part of the temperature sweep open. Next: start the deck from the stopped state, as the
+whole-circuit fixture does, at the cost of about 30 us of start-up.
