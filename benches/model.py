@@ -5,9 +5,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from model import Corner, ParameterError, frequency, load, write  # noqa: E402
+from model import Corner, command, frequency, load, write  # noqa: E402
 from model import oscillator  # noqa: E402
-from model.blocks import SimulationError, Setting, parameters, transistor_frequency  # noqa: E402
+from model.blocks import Setting, parameters, transistor_frequency  # noqa: E402
 
 
 def main():
@@ -45,15 +45,8 @@ def main():
         "load_pf": 1e12 * details["load_f"],
         "settle_pct": whole["settle_pct"],
     }
-    for name, value in lines.items():
-        print(f"{name} = {value:.6g}")
-    usage = os.times()
-    print(f"model: {usage.children_user + usage.children_system:.0f} CPU-seconds of ngspice", flush=True)
+    command.report(lines)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ParameterError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    command.run(main)

@@ -5,8 +5,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from model import Corner, ParameterError  # noqa: E402
-from model.blocks import SimulationError, Setting, parameters  # noqa: E402
+from model import Corner, command  # noqa: E402
+from model.blocks import Setting, parameters  # noqa: E402
 from model.noise import jitter, spectra  # noqa: E402
 from model.oscillator import period  # noqa: E402
 
@@ -28,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ParameterError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    command.run(main)

@@ -5,9 +5,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from model import Corner, ParameterError, frequency, load, write  # noqa: E402
+from model import Corner, command, frequency, load, write  # noqa: E402
 from model import oscillator  # noqa: E402
-from model.blocks import SimulationError, Setting, parameters  # noqa: E402
+from model.blocks import Setting, parameters  # noqa: E402
 
 
 def main():
@@ -24,15 +24,8 @@ def main():
         results[f"duty_{range_name}_pct"] = 100 * oscillator.duty(corner)
         print(f"model: parameters in {path}", flush=True)
     results["ratio_ba"] = results["freq_b_hz"] / results["freq_a_hz"]
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    usage = os.times()
-    print(f"model: {usage.children_user + usage.children_system:.0f} CPU-seconds of ngspice", flush=True)
+    command.report(results)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ParameterError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    command.run(main)
