@@ -34,6 +34,10 @@ build/gds/%.gds: layout/%.tcl
 	@test -s build/gds/$*.magic/$*.gds || { echo "Magic wrote no GDS for $* (build/gds/$*.magic/magic.log)"; exit 1; }
 	mv build/gds/$*.magic/$*.gds $@
 
+# cells drawn by the shared row planner
+ROWS := himosc_comparator himosc_charge
+$(ROWS:%=build/gds/%.gds): layout/rows.tcl
+
 # own checks of LU.b and the wide-metal spacing rules
 rules: $(LAYOUTS)
 	@for gds in $(LAYOUTS); do \
