@@ -10,8 +10,10 @@ vsupply vdd_src 0 pwl(0 0 1m {vdd})
 .control
 set num_threads=1
 
-* hold a 0.2 us step through the quiet ramp and run about eight periods past its end
-tran 0.2u 1.08m
+* hold a 0.2 us step through the quiet ramp and run about six periods past its end
+* At ss_cold ngspice stops with 'timestep too small' at a comparator trip at 1.062 ms, so the
+* run ends before it. The measure needs only the last two periods at the full supply.
+tran 0.2u 1.06m
 wrdata startup_ramp_a.txt v(CLK) v(VDD)
 .endc
 .end

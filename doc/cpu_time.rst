@@ -45,12 +45,25 @@ KLU and SPARSE took the same 4153 time points and 13262 Newton iterations over t
 (98674 Hz). ``chgtol=1e-15`` moves ``freq_a`` at tt by 0.007% (98593 to 98587 Hz) and carries the
 runs past the comparator trips at which they stopped with the default.
 
+Tolerance checks
+----------------
+
+``reltol=1e-4`` and ``trtol=1`` hold the accuracy, so they are not loosened for speed. On the
+``freq_a`` deck at tt (drawn comparator and charge cell extracted), ``reltol=1e-3`` ran in 142 s
+against 253 s but gave 96822 Hz against 96341 Hz (+0.50%), and ``trtol=7`` gave 96844 Hz (+0.52%)
+and stopped with 'timestep too small' at the first CLK edge unless the fixture's 1 nF decoupling
+was removed. Both errors are half of the model row's 1%.
+Of the 10096 time points of the first 80 us at tt, 2578 were rejected, and 30795 Newton
+iterations took 78.7 s of matrix load, about 2.6 ms an iteration for about 550 MOS devices of the
+whole circuit.
+
 Run times
 ---------
 
-From the run of ``signoff run signoff/himosc.toml`` whose figures the README gives, with the drawn
-comparator and charge cell extracted (47.6 minutes of wall time for the spec check,
-320 CPU-minutes, eight runs at once):
+From the run of ``.ci/run`` on commit 90102b1 whose figures the README gives, with the drawn
+comparator and charge cell extracted (50.4 minutes of wall time for the spec check, eight runs at
+once, with two more simulation jobs on the machine for part of the time, so the times below are
+somewhat long). The figures are the wall time of each run, from its folder's file times:
 
 .. list-table::
    :header-rows: 1
@@ -62,54 +75,53 @@ comparator and charge cell extracted (47.6 minutes of wall time for the spec che
      - What a run holds
    * - freq_a
      - 36
-     - 243
-     - 7819
+     - 301
+     - 8795
      - range A to the fourth measured period, then range B for three periods: about 225 us at tt; 30 mismatch samples at tt
    * - range
      - 6
-     - 565
-     - 3270
+     - 801
+     - 3772
      - range A, range B for 230 us, then five more switches
    * - supply
      - 3
-     - 829
-     - 2395
+     - 784
+     - 2293
      - three supplies in each range
    * - drift
      - 3
-     - 669
-     - 1968
+     - 587
+     - 1681
      - five temperatures, each ended after its third measured period
    * - startup_ramp
      - 3
-     - 779
-     - 1547
-     - a 1 ms supply ramp to the corner's supply and 80 us more
+     - 739
+     - 1526
+     - a 1 ms supply ramp to the corner's supply and 80 us more (60 us since; the ss_cold run stopped at 1.062 ms)
    * - startup
      - 3
-     - 360
-     - 1044
+     - 514
+     - 1458
      - 150 us in range A and 360 us in range B from a 10 us supply ramp
    * - enable_toggle
      - 3
      - 331
-     - 978
+     - 945
      - 230 us: EN falls in a high phase and rises again
+   * - model
+     - 3
+     - 254
+     - 707
+     - the block decks of the model and the whole circuit in range A to the fifth rising edge
    * - bias_start
      - 3
-     - 62
-     - 171
+     - 76
+     - 219
      - the reference alone, three cases
 
-freq_a ends its range A part once the edges that its four measured periods need are in, switches
-to range B and ends after the third rising edge there, so a slow corner runs longer and a fast
-one stops early, and the 30 mismatch samples give the ratio under mismatch too (the separate
-ratio bench and its 30 runs are gone). drift ends each temperature the same way. The spec check
-took 29.3 minutes on 8 cores before the slow supply ramp bench was added, and 47.6 minutes with
-it, because one of its runs (ff_hot) is the longest of all and starts late. The whole of
-``.ci/run`` therefore takes over the 30 minutes that CI aims at, and on a 2-core machine the
-320 CPU-minutes would take about 160 minutes, over the 120 minutes that CI allows. The slow
-ramp run, the range bench's five extra switches and the supply bench's range B dwell are the
-places to shorten next. The same benches without the slow ramp took 218 CPU-minutes in the run
-before, on the same circuit but for leg 1's width, so the time of a run also depends on what else
-the machine runs.
+The whole-circuit benches take about 350 CPU-minutes, so the spec check cannot fall under about
+44 minutes on 8 cores and would take about three hours on 2. The 30 samples of ``freq_a`` are a
+third of it. Nothing that keeps the accuracy was found to shorten a run by more than a few
+percent: most time points sit at the CLK edges, where the truncation error sets the step. Fewer
+devices in the reference and control blocks, whose long-gate stacks hold 217 of about 550 MOS
+devices, are the next place to look.

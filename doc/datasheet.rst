@@ -174,7 +174,8 @@ Each row is marked by the netlist that its bench simulated:
   leaves from their schematics. The timing capacitor stays on its schematic, because the kit's
   extraction counts its gate area twice (open item ``extracted_frequency``).
 - schematic: the block benches that hold no drawn leaf.
-- model: the behavioural model, which is not built yet.
+- model: the behavioural model in ``model/``, with its parameters from block benches at the same
+  corner (``doc/model.rst``).
 
 .. include:: datasheet_table.rst
 

@@ -384,3 +384,16 @@ is not harmless: at ss_cold and 20 C it ended with pbias at 1.643 V against 1.73
 reference in another state. The bench therefore refuses such a point, which leaves the yield
 record and part of the temperature sweep open. Next: start the deck from the stopped state, as the
 whole-circuit fixture does, at the cost of about 30 us of start-up.
+
+The slow ramp run stopped at a comparator trip at ss_cold
+---------------------------------------------------------
+
+In the run of commit 90102b1, startup_ramp at ss_cold stopped with 'timestep too small' at
+1.062 ms, at a trip of the upper comparator some 60 us after the ramp's end, with trouble reported
+at node vdd. The waveforms up to that point are normal (vcap 0.764 V, just past V_TH, as at every
+trip). The step had been 47 ns, and ngspice then failed to converge at every step down to
+2.5e-19 s, so this is a Newton failure, not a truncation limit. Raising itl4 to 40 gave the same
+stop at the same time, and removing the fixture's 1 nF decoupling moved it to 1.009 ms. Fix: the
+run ends at 1.06 ms, six periods past the ramp's end. The measure needs only the last two periods,
+and the figures of the three corners, recomputed from that run's waveforms cut at 1.06 ms, are the
+same to five digits. The cause is not found, and the item stays in the open list.

@@ -2,7 +2,7 @@
 
 himosc is a two-range relaxation oscillator IP on IHP SG13G2 for an always-on sensor sequencer. It
 runs at 100 kHz (range A) or 25 kHz (range B) from a 2.7 to 3.3 V battery rail over -20 to 85 C,
-and draws about 3.4 uA. A current charges and discharges a timing capacitor between two thresholds
+and draws about 4 uA. A current charges and discharges a timing capacitor between two thresholds
 taken from VREF (0.40 and 0.75 V), and two comparators and an SR latch turn the current around and
 drive CLK. The timing capacitor is sg13_hv gate capacitance, mostly inversion-mode PMOS with a
 small NMOS part, biased over the knee of its C-V curve, so that its capacitance rises with
@@ -39,54 +39,71 @@ The subcircuit is `himosc VREF EN RANGE CLK VDD VSS` in `spice/himosc.spice`.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/himosc.toml` on commit e6e2748. Since
-then the latch has gained two stop ties, which are off while the clock runs, and that run was not
-repeated. In that run the whole-circuit benches simulate the drawn comparator and charge cell
-from their extracted netlists (marked extracted) and the other leaves from their schematics, with
-the well junction estimates and a 40 fF vcap wiring estimate in the core. The timing capacitor
-stays on its schematic, because the kit's extraction counts its gate area twice (see
-`signoff/pending`, extracted_frequency). Block-bench figures are schematic. The corners are tt
-(3.0 V, 27 C), ss_cold (ss, res and cap wcs, 2.7 V, -20 C) and ff_hot (ff, res and cap bcs, 3.3 V,
-85 C).
+The datasheet, `doc/datasheet.rst`, gives every row with its limit, its figure at each corner,
+the netlist that its bench simulated and its run, with plots and the open items. The figures
+below are from the run of `.ci/run` on a fresh clone of commit 90102b1 (`signoff run
+signoff/himosc.toml`, SIGNOFF FAIL for the one run named under the table). Each figure is marked
+by what simulated it:
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench | Status |
-|---|---|---|---|---|---|---|
-| Range A frequency | 95 to 105 kHz at tt | 96.34 kHz | 95.12 kHz | 96.29 kHz | freq_a | met (extracted) |
-| Range A at 3.0 V, 27 C | within 20% of typical | 96.34 kHz | 96.96 kHz (+0.6%) | 95.83 kHz (-0.5%) | freq_a | met (extracted) |
-| Range B at 3.0 V, 27 C | within 20% of typical | 24.14 kHz | 24.32 kHz (+0.8%) | 23.98 kHz (-0.7%) | range | met (extracted) |
-| Range B over range A | 0.2425 to 0.2575 | 0.2505 | 0.2507 | 0.2506 | range | met (extracted) |
-| Range B over range A, mismatch | mean +-3 sigma in 0.2425 to 0.2575 | 0.2474 to 0.2540 (30 samples) | | | freq_a | met (extracted) |
-| Temperature drift, box, range A | 500 ppm/C | 93 | 178 | 168 | drift | met (extracted) |
-| Supply sensitivity, worse range | 1 %/V | 0.233 | 0.226 | 0.229 | supply | met (extracted) |
-| Mismatch, sigma over mean | 3% | 2.38% (30 samples) | | | freq_a | met (extracted) |
-| Supply current, range A | 8 uA | 4.01 uA | 3.03 uA | 5.27 uA | freq_a | met (extracted) |
-| Start-up after a 10 us ramp, worse range | 200 us | 156.6 us | 162.9 us | 155.1 us | startup | met (extracted) |
-| Start-up on a 1 ms ramp, from the ramp's start | 1200 us | 906.4 us | 1025.3 us | 902.5 us | startup_ramp | met (extracted) |
-| Shortest period after start-up over settled | 0.9 | 0.997 | 0.997 | 0.997 | freq_a, startup, startup_ramp | met (extracted) |
-| Shortest half period with EN toggled | 0.9 | 0.994 | 0.996 | 0.994 | enable_toggle | met (extracted) |
-| Shortest half period after a RANGE switch | 0.9 | 0.997 | 0.991 | 0.998 | range | met (extracted) |
-| Reference start-up, worst of three cases | 40 us | 25.5 us | 27.3 us | 24.7 us | bias_start | met (schematic) |
-| Follower phase margin, upper / lower | 60 deg | 85.8 / 85.5 | 85.7 / 85.5 | 85.8 / 85.4 | follower_ac | met (schematic) |
-| Bias line ripple, worse of VDD less pbias and nbias | 0.06 mV | 0.46 mV | 0.43 mV | 0.48 mV | freq_a | missed (extracted) |
-| Duty cycle (stretch) | 48.5 to 51.5% | 50.0% | 50.1% | 50.0% | freq_a | met (extracted) |
-| Drift (stretch) | 200 ppm/C | 93 | 178 | 168 | drift | met (extracted) |
-| VREF current | 1 uA | 0.84 uA | 0.77 uA | 0.93 uA | freq_a | met |
+- extracted: a whole-circuit bench with the drawn comparator and charge cell from their Magic
+  extraction and the other leaves from their schematics, with the well junction estimates and a
+  40 fF vcap wiring estimate in the core. The timing capacitor stays on its schematic, because the
+  kit's extraction counts its gate area twice (`signoff/pending`, extracted_frequency).
+- schematic: a block bench on schematics.
+- model: the behavioural model in `model/`, from block benches at the same corner.
+
+The corners are tt (3.0 V, 27 C), ss_cold (ss, res and cap wcs, 2.7 V, -20 C) and ff_hot (ff, res
+and cap bcs, 3.3 V, 85 C).
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Range A frequency | 95 to 105 kHz at tt | 96.31 kHz | 95.08 kHz | 96.28 kHz | freq_a | extracted | met |
+| Range A at 3.0 V, 27 C | within 20% of typical | 96.31 kHz | 96.92 kHz (+0.6%) | 95.81 kHz (-0.5%) | freq_a | extracted | met |
+| Range B at 3.0 V, 27 C | within 20% of typical | 24.13 kHz | 24.31 kHz (+0.8%) | 23.97 kHz (-0.6%) | range | extracted | met |
+| Range B over range A | 0.2425 to 0.2575 | 0.2505 | 0.2506 | 0.2506 | range | extracted | met |
+| Range B over range A, mismatch | mean +-3 sigma in 0.2425 to 0.2575 | 0.2473 to 0.2540 (30 samples) | | | freq_a | extracted | met |
+| Temperature drift, box, range A | 500 ppm/C | 94 | 178 | 170 | drift | extracted | met |
+| Supply sensitivity, worse range | 1 %/V | 0.233 | 0.225 | 0.233 | supply | extracted | met |
+| Mismatch, sigma over mean | 3% | 2.38% (30 samples) | | | freq_a | extracted | met |
+| Supply current, range A | 8 uA | 4.02 uA | 3.03 uA | 5.28 uA | freq_a | extracted | met |
+| Model frequency against the transistors | 1% | 0.075% | 0.119% | 0.063% | model | model | met |
+| Start-up after a 10 us ramp, worse range | 200 us | 156.6 us | 162.9 us | 155.1 us | startup | extracted | met |
+| Start-up on a 1 ms ramp, from the ramp's start | 1200 us | 906.5 us | see below | 902.5 us | startup_ramp | extracted | met at tt, ff_hot |
+| Shortest period after start-up over settled | 0.9 | 0.996 | 0.997 | 0.997 | freq_a, startup, startup_ramp | extracted | met |
+| Shortest half period with EN toggled | 0.9 | 0.994 | 0.996 | 0.994 | enable_toggle | extracted | met |
+| Shortest half period after a RANGE switch | 0.9 | 0.9995 | 0.998 | 1.000 | range | extracted | met |
+| Reference start-up, worst of three cases | 40 us | 25.5 us | 27.3 us | 24.7 us | bias_start | schematic | met |
+| Follower phase margin, upper / lower | 60 deg | 85.8 / 85.5 | 85.7 / 85.5 | 85.8 / 85.4 | follower_ac | extracted comparator load | met |
+| Capacitor slope, -20 to 27 C / 27 to 85 C | 2550 to 3360 / 2650 to 3410 ppm/C | 2802 / 3258 | 2602 / 3407 | 2686 / 2908 | tcap_cv | schematic | met |
+| Bias line ripple, worse of VDD less pbias and nbias | 0.06 mV | 0.42 mV | 0.40 mV | 0.44 mV | freq_a | extracted | missed |
+| Duty cycle (stretch) | 48.5 to 51.5% | 50.0% | 50.1% | 50.0% | freq_a | extracted | met |
+| Drift (stretch) | 200 ppm/C | 94 | 178 | 170 | drift | extracted | met |
+| VREF current | | 0.84 uA | 0.77 uA | 0.93 uA | freq_a | extracted | printed |
+
+In that run the slow supply ramp at ss_cold stopped with 'timestep too small' at 1.062 ms, after
+the clock had started, so its two rows gave no value there. The bench now ends at 1.06 ms
+(`doc/failures.rst`), and `signoff sim signoff/himosc.toml startup_ramp --corner ss_cold` on the
+final commit gives 1025.3 us and a shortest period of 0.998 of the settled one.
 
 The timing capacitor, the charge cell and the comparator are drawn (layout/) and sign off on
-their own, each with zero DRC errors, an LVS match and one row on its extracted netlist: the
-capacitor's hot-half slope (`signoff/himosc_tcap.toml`), the range B over range A source current,
-0.2456 at tt against 0.2425 to 0.2475 (`signoff/himosc_charge.toml`), and the range A decision at
-V_TH, 288.8 ns at tt against 300 ns (`signoff/himosc_comparator.toml`). The three cells are
-pictured side by side in `doc/himosc_core_layout.png`; their placement and the wiring between
-them in the core are not drawn. The crossed corners were run outside CI (`doc/crossed_corners.rst`).
-The model row is not built yet. The list of open items is `signoff/pending`, which CI prints.
+their own (`signoff run` of each configuration on the final layout), each with zero DRC errors,
+an LVS match and rows on its extracted netlist: the
+capacitor's hot-half slope and the sum of its parts (`signoff/himosc_tcap.toml`), the range B over
+range A source current, 0.2455 at tt against 0.2425 to 0.2475 (`signoff/himosc_charge.toml`), and
+the range A decision at V_TH, 289.6 ns at tt against 300 ns (`signoff/himosc_comparator.toml`).
+The three cells are pictured side by side in `doc/himosc_core_layout.png`; their placement and
+the wiring between them in the core are not drawn. The crossed corners were run outside CI
+(`doc/crossed_corners.rst`), and the model's records (temperature sweep, jitter, yield) are in
+`doc/model.rst`. The list of open items is `signoff/pending`, which CI prints.
 
 ## Tools
 
 The project needs the `signoff` command, the project's tested sign-off tool, with ngspice, xschem
 and the IHP SG13G2 PDK under `$PDK_ROOT`, as the chip machine image provides them, and Python 3
-with NumPy, pytest and the klayout module, and Magic for the layouts. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
-off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+with NumPy, pytest and the klayout module, and Magic for the layouts. `make plots` also needs
+matplotlib (`python3 -m pip install matplotlib`). The last line of `signoff run` is its verdict.
+Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
 
 ## Building and testing
 
@@ -99,14 +116,20 @@ The test command is `make check`, which `.ci/run` calls. A whole `make check` ta
 about 50 minutes on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
 `signoff sim signoff/himosc.toml BENCH --corner tt --samples 0`.
 
+Records too long for CI are make targets written up in `doc/model.rst`: `make model-sweep`
+(frequency every 5 C from the model), `make model-yield` and `make model-jitter`. After a full
+run, `make datasheet RUN=build/signoff/himosc COMMIT=...` and `make plots RUN=... COMMIT=...`
+regenerate the datasheet's table and plots from the run folder.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols, edited as sources, except the charge cell, which `type_charge.py` generates and which says so; the stop ties and the supply detector are connected by net labels |
 | spice/ | himosc_core and himosc, hand-written SPICE that instantiates leaves, and the well junction estimate himosc_well |
-| layout/ | Magic scripts of the drawn cells, `rules.py`, the own LU.b and wide-metal spacing checks, and `plot_layout.py`, which draws the layout pictures in doc/ (`make pictures`) |
-| benches/ | ngspice decks, the whole-circuit fixture and `clock.py`, which measures the clock |
+| layout/ | Magic scripts of the drawn cells, `rows.tcl` (the row planner that the comparator and the charge cell share), `rules.py`, the own LU.b and wide-metal spacing checks, and `plot_layout.py`, which draws the layout pictures in doc/ (`make pictures`) |
+| benches/ | ngspice decks, the whole-circuit fixture, `clock.py`, which measures the clock, and the model's command benches (`model.py`, `model_params.py`, `model_noise.py`) |
+| model/ | the behavioural model: the period equations, the parameter files, the block decks that measure the parameters, the jitter estimate and the records |
 | signoff/ | the configurations (the whole circuit and each drawn cell), the copy of the locked limits, the pending list, and in crossed/ the configuration of the crossed corners, which CI does not run |
-| tests/ | unit tests of the measurement code, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review, design failures, CPU time, the crossed corners, the layout pictures |
+| tests/ | unit tests of the measurement code, the model and the datasheet generator, their inputs in tests/cases, planted faults in tests/faults |
+| doc/ | the datasheet with its table and plot generators, the model, design review, design failures, CPU time, the crossed corners, the layout pictures |
