@@ -12,6 +12,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # vcap starts below V_TL, so that comparator L sets the latch
 START_BELOW_V = 0.06
 
+# model_edges starts stopped, is released, and drives vcap once the reference has settled
+RELEASE_S = 1e-6
+RELEASE_EDGE_S = 100e-9
+DRIVE_START_S = 90e-6
+HOLD_END_S = DRIVE_START_S - 0.5e-6
+
+# The reference settles with a time constant of about 7 us at ss_cold and -20 C. A held source
+# current still moving by 5e-5 over the last 10 us would be 7e-5 from its end, which shifts the
+# loads' charge on vcap by about 0.5%.
+SETTLE_SPAN_S = 10e-6
+SETTLE_LIMIT = 5e-5
+
 
 class SimulationError(Exception):
     pass
@@ -120,9 +132,7 @@ CORE = """
 vdd VDD 0 {vdd}
 vref vref_src 0 {vref}
 rref vref_src VREF 1k
-vstop stop 0 0
-vstopb stopb 0 {vdd}
-vrst rst 0 0
+{control}
 venb enb 0 0
 vrng rng 0 {rng}
 vrngb rngb 0 {rngb}
@@ -138,9 +148,43 @@ xcharge vcap q qb pbias pcasc nbias ncasc rngb stop VDD 0 himosc_charge
 """
 
 
-def core(setting, range_b):
+RUNNING = """vstop stop 0 0
+vstopb stopb 0 {vdd}
+vrst rst 0 0"""
+
+
+def released(vdd, time):
+    """Stop, its complement and the latch reset asserted at the operating point and released at a time."""
+    edge = time + RELEASE_EDGE_S
+    return (f"vstop stop 0 pwl(0 {vdd} {time:.4e} {vdd} {edge:.4e} 0)\n"
+            f"vstopb stopb 0 pwl(0 0 {time:.4e} 0 {edge:.4e} {vdd})\n"
+            f"vrst rst 0 pwl(0 {vdd} {time:.4e} {vdd} {edge:.4e} 0)")
+
+
+def core(setting, range_b, control=None):
     rng = setting.vdd if range_b else 0.0
-    return CORE.format(root=ROOT, vdd=setting.vdd, vref=setting.vref, rng=rng, rngb=setting.vdd - rng)
+    control = control or RUNNING.format(vdd=setting.vdd)
+    return CORE.format(root=ROOT, vdd=setting.vdd, vref=setting.vref, rng=rng, rngb=setting.vdd - rng, control=control)
+
+
+# Mismatch moves a comparator's trip point by several mV, so the search spans 20 mV each side.
+TRIP_SEARCH_V = 0.02
+
+
+def trip_search(name, output, level, edge):
+    """Control lines that narrow a DC sweep of vcap onto one comparator's trip point."""
+    lines = [f"dc vhold $trip_{name}_lo $trip_{name}_hi 0.001",
+             f"meas dc coarse_{name} when v({output})={level} {edge}=1",
+             f"let search_lo = coarse_{name} - 0.0012",
+             f"let search_hi = coarse_{name} + 0.0012",
+             'set search_lo = "$&search_lo"', 'set search_hi = "$&search_hi"',
+             "dc vhold $search_lo $search_hi 0.0001",
+             f"meas dc middle_{name} when v({output})={level} {edge}=1",
+             f"let search_lo = middle_{name} - 0.00015",
+             f"let search_hi = middle_{name} + 0.00015",
+             'set search_lo = "$&search_lo"', 'set search_hi = "$&search_hi"',
+             "dc vhold $search_lo $search_hi 0.00001"]
+    return "\n".join(lines)
 
 
 def thresholds_and_currents(setting, range_b=False):
@@ -157,10 +201,10 @@ vhold vcap 0 0.55
 op
 print v(vth) v(vtl)
 wrdata thresholds.txt v(vth) v(vtl)
-let trip_h_lo = v(vth) - 0.004
-let trip_h_hi = v(vth) + 0.004
-let trip_l_lo = v(vtl) - 0.004
-let trip_l_hi = v(vtl) + 0.004
+let trip_h_lo = v(vth) - {TRIP_SEARCH_V}
+let trip_h_hi = v(vth) + {TRIP_SEARCH_V}
+let trip_l_lo = v(vtl) - {TRIP_SEARCH_V}
+let trip_l_hi = v(vtl) + {TRIP_SEARCH_V}
 set trip_h_lo = "$&trip_h_lo"
 set trip_h_hi = "$&trip_h_hi"
 set trip_l_lo = "$&trip_l_lo"
@@ -174,22 +218,10 @@ alter vqb dc = {setting.vdd}
 dc vhold 0.3 0.85 0.05
 wrdata sink.txt i(vhold)
 
-* trip points of both comparators, found in 0.25 mV steps and then read in 10 uV steps
-dc vhold $trip_h_lo $trip_h_hi 0.00025
-meas dc coarse_h when v(R)={half} rise=1
-let fine_lo = coarse_h - 0.0004
-let fine_hi = coarse_h + 0.0004
-set fine_lo = "$&fine_lo"
-set fine_hi = "$&fine_hi"
-dc vhold $fine_lo $fine_hi 0.00001
+* trip points of both comparators, found in 1 mV and 0.1 mV steps and then read in 10 uV steps
+{trip_search("h", "R", half, "rise")}
 wrdata trip_h.txt v(R)
-dc vhold $trip_l_lo $trip_l_hi 0.00025
-meas dc coarse_l when v(S)={half} fall=1
-let fine_lo = coarse_l - 0.0004
-let fine_hi = coarse_l + 0.0004
-set fine_lo = "$&fine_lo"
-set fine_hi = "$&fine_hi"
-dc vhold $fine_lo $fine_hi 0.00001
+{trip_search("l", "S", half, "fall")}
 wrdata trip_l.txt v(S)
 """
     folder = run(setting, "model_dc_" + ("b" if range_b else "a"), body, control)
@@ -275,24 +307,25 @@ def edges_and_injection(setting, dc, cap, range_b=False):
     half = setting.vdd / 2
     # the run ends once vcap is back above V_TL, with a margin of half the first-order period
     ramp = charge_between(cap, vtl, vth) / dc["isrc_a"]
-    stop = 1e-6 + 2.6 * ramp + 2e-6
+    stop = DRIVE_START_S + 2.6 * ramp + 2e-6
     cw_vcap = vcap_wiring()
-    body = core(setting, range_b) + f"""
+    body = core(setting, range_b, released(setting.vdd, RELEASE_S)) + f"""
 .include {ROOT}/spice/himosc_well.spice
 xlatch S R enb rst q qb CLK VDD 0 himosc_latch
 cclk_load CLK 0 50f
 {wiring(os.path.join(ROOT, "spice", "himosc.spice"))}
 
-* Hold the drive at its start level through a switch that opens at 0.5 us. A weak hold let the
-* drive's dependence on q upset gmin and source stepping at some temperatures.
+* Hold the drive at its start level until the reference has settled. The operating point is the
+* stopped circuit, because the running one converged only through the transient fallback at some
+* temperatures and mismatch draws, and once into another state of the reference.
 vstart_level start_level 0 {start:.6f}
-vstart_control start_control 0 pwl(0 1 0.5u 1 0.55u 0)
+vstart_control start_control 0 pwl(0 1 {HOLD_END_S:.4e} 1 {HOLD_END_S + 50e-9:.4e} 0)
 sstart drive start_level start_control 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
 xdrive_cap drive 0 himosc_tcap
 xdrive_well drive 0 himosc_well
 {chr(10).join(cw_vcap).replace(" vcap ", " drive ")}
-bdrive 0 drive i = (time > 1u) * ({dc["isrc_a"]:.6e} * (1 + tanh((v(q) - {half}) / 0.05)) / 2 - {dc["isnk_a"]:.6e} * (1 - tanh((v(q) - {half}) / 0.05)) / 2)
+bdrive 0 drive i = (time > {DRIVE_START_S:.4e}) * ({dc["isrc_a"]:.6e} * (1 + tanh((v(q) - {half}) / 0.05)) / 2 - {dc["isnk_a"]:.6e} * (1 - tanh((v(q) - {half}) / 0.05)) / 2)
 edrive drive_buffer 0 drive 0 1
 vamp drive_buffer vcap 0
 """
@@ -306,7 +339,7 @@ wrdata edges.txt v(vcap) v(vth) v(vtl) v(q) i(vamp)
     isrc, isnk = dc["isrc_a"], dc["isnk_a"]
 
     # events of one cycle: up through V_TL and V_TH, q falls, down through V_TH and V_TL, q rises, up through V_TL
-    up_low = crossing(time, vcap - vtl_t, 0.0, True, after=1e-6)
+    up_low = crossing(time, vcap - vtl_t, 0.0, True, after=DRIVE_START_S)
     up_high = crossing(time, vcap - vth_t, 0.0, True, after=up_low)
     trip_h = crossing(time, vcap - vth_t, dc["vos_h_v"], True, after=up_low)
     fall = crossing(time, q, half, False, after=up_low)
@@ -317,9 +350,16 @@ wrdata edges.txt v(vcap) v(vth) v(vtl) v(q) i(vamp)
     up_again = crossing(time, vcap - vtl_t, 0.0, True, after=rise)
 
     # the start flat checks the source current of the DC bench
-    source_flat = float(np.mean(delivered[(time > 0.5e-6) & (time < 1e-6)]))
+    source_flat = float(np.mean(delivered[(time > HOLD_END_S) & (time < DRIVE_START_S)]))
     if abs(source_flat / isrc - 1) > 0.01:
         raise SimulationError(f"source current {source_flat:.4g} A on the start flat, {isrc:.4g} A in the DC bench")
+
+    # check that the reference has settled before the drive starts
+    earlier = (time > HOLD_END_S - SETTLE_SPAN_S) & (time < DRIVE_START_S - SETTLE_SPAN_S)
+    drift = source_flat / float(np.mean(delivered[earlier])) - 1
+    if abs(drift) > SETTLE_LIMIT:
+        raise SimulationError(f"held source current still moved by {drift:.2e} over the last "
+                              f"{1e6 * SETTLE_SPAN_S:g} us before the drive started")
 
     # charge that the loads on vcap take over the window on each ramp, kicks included
     window_up = isrc * (up_high - up_low) - integral(time, delivered, up_low, up_high)
