@@ -67,8 +67,9 @@ netlists, as in the whole-circuit benches.
 ``model_dc``
    The reference, the ladder and both followers, both comparators and the charge cell, with vcap
    held by a source and q driven through 2 kohm. It gives the thresholds at the operating point,
-   the source and sink current from 0.30 to 0.85 V, and each comparator's trip point, found in
-   0.25 mV steps and read in 10 uV steps.
+   the source and sink current from 0.30 to 0.85 V, and each comparator's trip point. The trip
+   point is searched for within 20 mV of its threshold in 1 mV and then 0.1 mV steps, and read in
+   10 uV steps, because mismatch moves it by several mV.
 
 ``model_tcap``
    The timing capacitor, its well estimate and the core's 40 fF vcap wiring on a 10 kV/s ramp,
@@ -82,6 +83,13 @@ netlists, as in the whole-circuit benches.
    threshold at the loop's own slope, while an ammeter gives the charge that the cell and the
    comparators deliver. One cycle gives both delays, both injections, the loads' charge over the
    window on each ramp and the thresholds as crossed.
+
+   The deck starts from the stopped circuit, with stop, stopb and the latch reset asserted, so
+   that its operating point is unique. They are released at 1 us, and the drive holds vcap
+   60 mV below V_TL until it starts at 90 us. The reference settles with a time constant of
+   about 7 us (ss_cold, -20 C), and the bench fails if the held source current still moves by
+   more than 5e-5 over the last 10 us before the drive starts, or differs from the current of
+   ``model_dc`` by more than 1%. The second check catches a reference in another state.
 
 Model bench
 -----------
@@ -104,9 +112,10 @@ compared.
 Results
 -------
 
-From ``signoff sim signoff/himosc.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2`` on
-commit 666a8b0. The comparator and the charge cell are extracted, the other leaves schematic, in
-the decks and in the whole circuit alike.
+From ``signoff sim signoff/himosc.toml model --corner CORNER --samples 0 -j 1``, run for tt,
+ss_cold and ff_hot one after another on commit f886030. The comparator and the charge cell are
+extracted, the other leaves schematic, in the decks and in the whole circuit alike. No operating
+point needed the transient fallback.
 
 .. list-table::
    :header-rows: 1
@@ -141,28 +150,30 @@ the decks and in the whole circuit alike.
      - 526.7 and 528.4 nA
    * - td_h and td_l
      - 331.4 and 233.9 ns
-     - 370.3 and 285.7 ns
+     - 370.2 and 285.7 ns
      - 267.1 and 194.0 ns
    * - vos_h and vos_l
-     - -0.070 and -0.078 mV
-     - -0.005 and -0.005 mV
-     - -0.150 and -0.171 mV
+     - -0.066 and -0.076 mV
+     - -0.003 and -0.007 mV
+     - -0.147 and -0.171 mV
    * - qinj_h and qinj_l
      - 1.74 and -0.56 fC
-     - 2.56 and -0.58 fC
+     - 2.57 and -0.58 fC
      - 0.59 and 2.09 fC
    * - Model duty
      - 50.14%
      - 50.24%
      - 50.10%
    * - ngspice CPU time of the bench
-     - 140 s
-     - 159 s
-     - 139 s
+     - 169 s
+     - 189 s
+     - 163 s
 
-The whole-circuit run takes about 100 s of each, to the fifth rising CLK edge at 86 to 88 us.
-On commit 3be6ddc, before the drawn comparator and charge cell last changed, the errors were
-0.067%, 0.111% and 0.058%.
+The CPU times were taken while a full signoff run used the machine's other cores. The start-up
+of ``model_edges`` adds 89 us of simulated time to that deck. On commit 666a8b0, which started
+``model_edges`` running, the errors were 0.075%, 0.119% and 0.063% and the CPU times 140, 159
+and 139 s. Only the trip points moved, by up to 4 uV, because the new search reads them on
+another 10 uV grid, and the delays measured from them moved with them by up to 0.07 ns.
 
 Each term was checked against the transistor waveform at tt, on the circuit of commit 3be6ddc
 and that commit's model parameters. The freq_a fixture was run to 100 us outside signoff with
@@ -291,25 +302,82 @@ range A stays between 0.2507 and 0.2511 at every point.
 Frequency yield
 ~~~~~~~~~~~~~~~
 
-``make model-yield`` runs ``model_params`` at tt for 10 fixed-seed mismatch samples (the kit's
-mismatch models, seeds as signoff draws them), and at ss_cold and ff_hot with 3.0 V and 27 C,
-the conditions of the spread rows. ``python3 -m model.records yield`` then takes the 10 sampled
-parameter sets of each range as a normal distribution with their mean and covariance, so that
-the correlation between parameters that share a device (the two currents share the reference)
-is kept, and draws 1000 parameter sets from it with a fixed seed (numpy's default generator,
-seed 1). The model gives a frequency for each. For ss_cold and ff_hot the same deviations are
-added to that corner's parameters. The result is an estimate: ten samples give the covariance
-only roughly, and the model leaves out what the block decks do not hold.
+``make model-yield`` runs ``model_params`` at tt for 10 mismatch samples, and at ss_cold and
+ff_hot with 3.0 V and 27 C, the conditions of the spread rows. A sample is one run of every
+block deck with the kit's mismatch libraries (``mos_tt_mismatch``, ``res_typ_mismatch`` and so
+on) and ngspice's seed set to the sample's number, 1 to 10, as signoff sets it. The devices of
+the core come first in both ``model_dc`` and ``model_edges``, so they take the same draws in
+both: in every sample the thresholds that ``model_edges`` holds before its drive starts equal
+those of ``model_dc`` within 0.1 uV. The timing capacitor of ``model_tcap`` takes draws of its own.
 
-No yield has been estimated yet. The first run of ``make model-yield`` (commit 3be6ddc, stopped
-after eight samples) gave complete parameters for samples 2 and 5 only. In samples 1 and 6 a
-comparator's offset under mismatch lay outside the ±4 mV in which ``model_dc`` searches for the
-trip point, and in samples 3, 4 and 7 the operating point of ``model_edges`` needed ngspice's
-transient fallback, which the bench refuses. A search of ±20 mV with the drive held through
-1 mohm instead of 1 ohm (commit 2fd82a1) let sample 4 converge but not samples 3 and 7, and
-ss_cold itself then needed the fallback, so it was withdrawn (commit d5b185d). The yield stays
-open until ``model_edges`` has an operating point that does not depend on such details (see
-below).
+``python3 -m model.records yield`` then treats the 10 parameter sets of each range as a normal
+distribution with their mean and covariance, which keeps the correlation between parameters
+that share a device (the two currents share the reference). Each of the 1000 draws is the mean
+plus the ten samples' deviations from it, weighted by independent standard normal numbers and
+divided by 3 (the square root of 9), from numpy's default generator with seed 1. The draws
+therefore lie in the nine directions that the samples span. The model gives a frequency for
+each draw. For ss_cold and ff_hot the same deviations are added to that corner's parameters.
+
+The result is an estimate and not a Monte Carlo run of the circuit. Ten samples give the
+covariance only roughly, the normal distribution is assumed and not measured, the model leaves
+out what the block decks do not hold, and 1000 draws inside the limits bound the fraction
+outside them only to about 0.3% (95% confidence).
+
+From the commands of ``make model-yield`` on commit f886030, run with ``-j 1`` and
+``--out build/model/yield_samples`` and ``build/model/yield_corners`` as the target gives them,
+then ``python3 -m model.records yield build/model/yield_samples build/model/yield_corners``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Corner
+     - Mean of the draws
+     - Sigma over mean
+     - Spread limits
+     - Draws inside
+   * - A
+     - tt
+     - 97742 Hz
+     - 2.32%
+     - 80 to 120 kHz
+     - 1000 of 1000
+   * - A
+     - ss_cold
+     - 97273 Hz
+     - 2.42%
+     - 80 to 120 kHz
+     - 1000 of 1000
+   * - A
+     - ff_hot
+     - 96064 Hz
+     - 2.18%
+     - 80 to 120 kHz
+     - 1000 of 1000
+   * - B
+     - tt
+     - 24583 Hz
+     - 2.57%
+     - 20 to 30 kHz
+     - 1000 of 1000
+   * - B
+     - ss_cold
+     - 24361 Hz
+     - 2.69%
+     - 20 to 30 kHz
+     - 1000 of 1000
+   * - B
+     - ff_hot
+     - 24005 Hz
+     - 2.40%
+     - 20 to 30 kHz
+     - 1000 of 1000
+
+The ten samples themselves gave 95125 to 101630 Hz in range A (mean 97541 Hz, sigma 2250 Hz, or
+2.31%) and 23711 to 25629 Hz in range B (mean 24590 Hz, sigma 664 Hz, or 2.70%). Their mean lies
+1.2% above the nominal tt frequency (96396 Hz), which ten samples cannot tell from chance. The
+nearest limit, 80 kHz in range A, is 7.8 sigma below the mean at tt. The comparators' trip
+points moved by up to 4.9 mV under mismatch (sample 1), and the thresholds by up to 9 mV.
 
 Jitter estimate
 ~~~~~~~~~~~~~~~
@@ -371,14 +439,6 @@ proportion to N, to about 150 ppm of the elapsed time over 1000 periods.
 Open points
 -----------
 
-* The operating point of ``model_edges`` converges by gmin stepping at the three corners, but at
-  some temperatures (tt at -5, 0, 20, 55 and 80 C with the first drive hold, ss_cold at 20 C) and
-  in some mismatch samples only through the transient fallback, and which cases fail changes with
-  the drive's hold resistance. The fallback is not harmless: at ss_cold and 20 C it ended with
-  pbias at 1.643 V against 1.738 V in ``model_dc``, a reference in another state. The bench
-  therefore fails in those cases. Starting ``model_edges`` from the stopped state, as the
-  whole-circuit fixture does, would remove the ambiguity at the cost of about 30 us of simulated
-  start-up.
 * The model's range B frequency is compared with the transistor circuit by no bench. At tt and
   27 C, ``model_params`` gives 24178 Hz (``--at temp=27``, the code of commit 3b833a4).
 * The jitter figures are estimates from ``.noise`` (see above), not a transient noise run.
