@@ -232,34 +232,15 @@ process and supply, and ``python3 -m model.records sweep`` writes ``build/model/
 (columns corner, range, temp_c, freq_hz) for a plot of frequency against temperature and prints
 the table below. The figures are the model's, from the block decks alone, in both ranges.
 
-The sweep was run at tt and ss_cold, in these runs of ``signoff sim signoff/himosc.toml
-model_params --samples 0 -j 1`` with ``--corner`` and ``--at temp=...`` as the target gives them:
+The sweep was run on commit f886030 with the commands of the target and ``-j 1``, tt and
+ss_cold each in one run of ``signoff sim signoff/himosc.toml model_params --samples 0
+--at temp=-20,...,85`` and ff_hot split over two runs (``--out build/model/sweep_ff_hot`` and
+``build/model/sweep_ff_hot_2``). Then ``python3 -m model.records sweep build/model/sweep.csv``
+with the four run folders gave the table below. A point takes about 140 s of ngspice CPU time.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Temperatures
-     - Model code
-   * - tt
-     - -20 to 70 C, but for -5, 0, 20 and 55 C
-     - commit 3b833a4
-   * - tt
-     - -5, 0, 20, 25, 55, 75 and 80 C
-     - commit d5b185d
-   * - ss_cold
-     - -20 to 40 C, but for 20 C
-     - commit 3be6ddc
-   * - ss_cold
-     - 45 to 85 C
-     - commit d5b185d
-
-The earlier code differs only in how ``model_edges`` holds its drive before it starts. At tt and
-25 C both gave the same range A frequency within 3e-7. tt at 85 C and ss_cold at 20 C have no
-value, because the operating point of ``model_edges`` needed the transient fallback there (see
-the open points), and ff_hot was not run. Then ``python3 -m model.records sweep
-build/model/sweep.csv`` with the five run folders gave the table below and exits non-zero for
-the two missing points.
+ff_hot was stopped for lack of time after nine points (-20, 0, 10, 20, 25, 50, 60, 80 and 85 C).
+At 40 C the operating point of ``model_dc`` needed the transient fallback, and -15, -10, 30 and
+65 C were stopped unfinished. The other ten temperatures of ff_hot were not run.
 
 .. list-table::
    :header-rows: 1
@@ -272,32 +253,49 @@ the two missing points.
      - Box drift over the points, ppm/C
    * - tt
      - A
-     - 95457 Hz at -20 C
-     - 96419 Hz
-     - 95703 Hz at 80 C
-     - 100
+     - 95428 Hz at -20 C
+     - 96394 Hz
+     - 95575 Hz at 85 C
+     - 96
    * - tt
      - B
-     - 23930 Hz at -20 C
-     - 24178 Hz
-     - 24008 Hz at 80 C
-     - 103
+     - 23919 Hz at -20 C
+     - 24169 Hz
+     - 23975 Hz at 85 C
+     - 98
    * - ss_cold
      - A
-     - 95240 Hz at -20 C
-     - 97048 Hz
-     - 95744 Hz at 85 C
-     - 178
+     - 95200 Hz at -20 C
+     - 97012 Hz
+     - 96961 Hz at 40 C
+     - 313
    * - ss_cold
      - B
-     - 23895 Hz at -20 C
-     - 24363 Hz
-     - 24041 Hz at 85 C
-     - 183
+     - 23883 Hz at -20 C
+     - 24351 Hz
+     - 24339 Hz at 40 C
+     - 322
+   * - ff_hot
+     - A
+     - 94587 Hz at -20 C
+     - 95928 Hz
+     - 96355 Hz at 85 C
+     - 176
+   * - ff_hot
+     - B
+     - 23684 Hz at -20 C
+     - 24029 Hz
+     - 24161 Hz at 85 C
+     - 189
 
-The 27 C value is interpolated between 25 and 30 C. The model's frequency peaks between 25 and
-30 C at both corners and falls by 0.7 to 1.9% towards each end, and the ratio of range B to
-range A stays between 0.2507 and 0.2511 at every point.
+The 27 C value is interpolated between 25 and 30 C. tt is complete, and its frequency peaks at
+25 C in range A and 30 C in range B and falls by 1.0% towards -20 C and 0.8 to 0.9% towards
+85 C. At ff_hot the frequency rises with temperature and is highest at 85 C, and its 27 C value is
+interpolated between 25 and 50 C. The ratio of range B to range A stays between 0.2504 and
+0.2510 at every point. The box drift of ss_cold covers -20 to 40 C only, because its points from 45 to 85 C
+failed (see the open points), so it is not comparable with that of tt. An earlier sweep, on the
+comparator and charge cell before commit 666a8b0, gave values within 0.05% of these at the points
+that both hold.
 
 Frequency yield
 ~~~~~~~~~~~~~~~
@@ -439,6 +437,15 @@ proportion to N, to about 150 ppm of the elapsed time over 1000 periods.
 Open points
 -----------
 
+* The sweep lacks ss_cold from 45 to 85 C and eleven temperatures of ff_hot (see above).
+* At ff_hot and 40 C the operating point of ``model_dc`` needed the transient fallback.
+* At ss_cold from 45 to 85 C ``model_edges`` still fails in range A. At 45, 50, 55, 60 and 75 C
+  even the stopped circuit converged only through the transient fallback: with stop asserted,
+  many internal nodes of the extracted comparators are held only by leakage, and gmin and source
+  stepping fail on them. At 65, 70, 80 and 85 C the held source current still moved by 5.3e-5 to
+  5.9e-5 over the last 10 us, just above the bench's 5e-5, because the reference settles more
+  slowly there. A .nodeset for the stopped comparators' internal nodes and a later drive start
+  are the next steps to try.
 * The model's range B frequency is compared with the transistor circuit by no bench. At tt and
   27 C, ``model_params`` gives 24178 Hz (``--at temp=27``, the code of commit 3b833a4).
 * The jitter figures are estimates from ``.noise`` (see above), not a transient noise run.
