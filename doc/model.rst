@@ -240,7 +240,7 @@ with the four run folders gave the table below. A point takes about 140 s of ngs
 
 ff_hot was stopped for lack of time after nine points (-20, 0, 10, 20, 25, 50, 60, 80 and 85 C).
 At 40 C the operating point of ``model_dc`` needed the transient fallback, and -15, -10, 30 and
-65 C were stopped unfinished. The other ten temperatures of ff_hot were not run.
+65 C were stopped unfinished. The other eight temperatures of ff_hot were not run.
 
 .. list-table::
    :header-rows: 1
@@ -437,7 +437,7 @@ proportion to N, to about 150 ppm of the elapsed time over 1000 periods.
 Open points
 -----------
 
-* The sweep lacks ss_cold from 45 to 85 C and eleven temperatures of ff_hot (see above).
+* The sweep lacks ss_cold from 45 to 85 C and thirteen temperatures of ff_hot (see above).
 * At ff_hot and 40 C the operating point of ``model_dc`` needed the transient fallback.
 * At ss_cold from 45 to 85 C ``model_edges`` still fails in range A. At 45, 50, 55, 60 and 75 C
   even the stopped circuit converged only through the transient fallback: with stop asserted,
