@@ -125,3 +125,6 @@ third of it. Nothing that keeps the accuracy was found to shorten a run by more 
 percent: most time points sit at the CLK edges, where the truncation error sets the step. Fewer
 devices in the reference and control blocks, whose long-gate stacks hold 217 of about 550 MOS
 devices, are the next place to look.
+
+The run of ``.ci/run`` on commit 3e44232, again with two more simulation jobs on the machine, took 3358 s in all,
+54.4 minutes of it in the spec check.

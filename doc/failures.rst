@@ -382,8 +382,11 @@ With its vcap drive held through 1 ohm or 1 mohm, gmin and source stepping of th
 fail at some temperatures (tt at 85 C, ss_cold at 20 C) and in some mismatch samples. The fallback
 is not harmless: at ss_cold and 20 C it ended with pbias at 1.643 V against 1.738 V in DC, a
 reference in another state. The bench therefore refuses such a point, which leaves the yield
-record and part of the temperature sweep open. Next: start the deck from the stopped state, as the
-whole-circuit fixture does, at the cost of about 30 us of start-up.
+record and part of the temperature sweep open. Fix: the deck starts from the stopped state and is
+released, as the whole-circuit fixture is (next entry). It then converges at the three corners, in
+the ten mismatch samples and at most temperatures. ss_cold from 45 to 75 C, where internal nodes of
+the stopped extracted comparators are held by leakage alone, and model_dc at ff_hot and 40 C still
+need the fallback, and stay open.
 
 The slow ramp run stopped at a comparator trip at ss_cold
 ---------------------------------------------------------
@@ -397,3 +400,14 @@ stop at the same time, and removing the fixture's 1 nF decoupling moved it to 1.
 run ends at 1.06 ms, six periods past the ramp's end. The measure needs only the last two periods,
 and the figures of the three corners, recomputed from that run's waveforms cut at 1.06 ms, are the
 same to five digits. The cause is not found, and the item stays in the open list.
+
+The model's edge deck drove vcap before the reference had settled
+-----------------------------------------------------------------
+
+Started from the stopped circuit and released at 1 us, as the whole circuit starts, the model's
+edge deck first drove vcap from 41 us. Its held source current then read 475.9 nA against
+468.8 nA in DC at tt and 85 C, and 1.6% off at ss_cold, because the reference settles after the
+start-up kick with a time constant of about 7 us. Fix: the drive starts at 90 us, and the bench
+fails if the held current still moves by more than 5e-5 over the last 10 us. The comparators' trip
+search of plus or minus 4 mV also missed offsets under mismatch (up to 4.9 mV in sample 1), so it
+searches plus or minus 20 mV in three stages.

@@ -93,7 +93,7 @@ def read_model(path):
     return {key: sorted(points) for key, points in curves.items()}
 
 
-def plot_temperature(source, vdd, model_path, path):
+def plot_temperature(source, vdd, model_path, path, model_run=None):
     """Frequency against temperature: the drift bench's points, and the model's curves when present."""
     points = {}
     for corner in CORNERS:
@@ -126,7 +126,7 @@ def plot_temperature(source, vdd, model_path, path):
                f"The points are the drift bench's settled range A frequencies "
                f"({source.describe('drift', list(points))}). The drift bench runs range A alone.")
     if model:
-        caption += f" The lines are the behavioural model's sweep ({model_path})."
+        caption += f" The lines are the behavioural model's sweep ({model_run or model_path})."
     else:
         caption += " The transistor points are drawn alone, because no model sweep was given."
     return caption
@@ -270,6 +270,7 @@ def main(argv):
     parser.add_argument("--bench", nargs=3, action="append", default=[], metavar=("NAME", "FOLDER", "COMMIT"),
                         help="take one bench from another run folder, such as a signoff sim run")
     parser.add_argument("--model", default="build/model/sweep.csv", help="model sweep (corner, range, temp_c, freq_hz)")
+    parser.add_argument("--model-run", help="the run that made the model sweep, for the caption")
     parser.add_argument("--config", default="signoff/himosc.toml")
     parser.add_argument("--output", default="doc")
     args = parser.parse_args(argv[1:])
@@ -285,7 +286,7 @@ def main(argv):
         # draw each plot and keep its caption
         plots = [
             ("datasheet_temperature.png", "Frequency against temperature",
-             lambda path: plot_temperature(source("drift"), vdd, args.model, path)),
+             lambda path: plot_temperature(source("drift"), vdd, args.model, path, args.model_run)),
             ("datasheet_supply.png", "Frequency against supply",
              lambda path: plot_supply(source("supply"), vdd, path)),
             ("datasheet_tcap.png", "Timing capacitor",

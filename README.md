@@ -41,9 +41,9 @@ The subcircuit is `himosc VREF EN RANGE CLK VDD VSS` in `spice/himosc.spice`.
 
 The datasheet, `doc/datasheet.rst`, gives every row with its limit, its figure at each corner,
 the netlist that its bench simulated and its run, with plots and the open items. The figures
-below are from the run of `.ci/run` on a fresh clone of commit 90102b1 (`signoff run
-signoff/himosc.toml`, SIGNOFF FAIL for the one run named under the table). Each figure is marked
-by what simulated it:
+below are from the run of `.ci/run` on a fresh clone of commit 3e44232 (`signoff run
+signoff/himosc.toml`, SIGNOFF OPEN: the bias ripple row is the one failure, and it is listed).
+Each figure is marked by what simulated it:
 
 - extracted: a whole-circuit bench with the drawn comparator and charge cell from their Magic
   extraction and the other leaves from their schematics, with the well junction estimates and a
@@ -68,7 +68,7 @@ and cap bcs, 3.3 V, 85 C).
 | Supply current, range A | 8 uA | 4.02 uA | 3.03 uA | 5.28 uA | freq_a | extracted | met |
 | Model frequency against the transistors | 1% | 0.075% | 0.119% | 0.063% | model | model | met |
 | Start-up after a 10 us ramp, worse range | 200 us | 156.6 us | 162.9 us | 155.1 us | startup | extracted | met |
-| Start-up on a 1 ms ramp, from the ramp's start | 1200 us | 906.5 us | see below | 902.5 us | startup_ramp | extracted | met at tt, ff_hot |
+| Start-up on a 1 ms ramp, from the ramp's start | 1200 us | 906.5 us | 1025.3 us | 902.5 us | startup_ramp | extracted | met |
 | Shortest period after start-up over settled | 0.9 | 0.996 | 0.997 | 0.997 | freq_a, startup, startup_ramp | extracted | met |
 | Shortest half period with EN toggled | 0.9 | 0.994 | 0.996 | 0.994 | enable_toggle | extracted | met |
 | Shortest half period after a RANGE switch | 0.9 | 0.9995 | 0.998 | 1.000 | range | extracted | met |
@@ -80,10 +80,10 @@ and cap bcs, 3.3 V, 85 C).
 | Drift (stretch) | 200 ppm/C | 94 | 178 | 170 | drift | extracted | met |
 | VREF current | | 0.84 uA | 0.77 uA | 0.93 uA | freq_a | extracted | printed |
 
-In that run the slow supply ramp at ss_cold stopped with 'timestep too small' at 1.062 ms, after
-the clock had started, so its two rows gave no value there. The bench now ends at 1.06 ms
-(`doc/failures.rst`), and `signoff sim signoff/himosc.toml startup_ramp --corner ss_cold` on the
-final commit gives 1025.3 us and a shortest period of 0.998 of the settled one.
+The slow-ramp run ends at 1.06 ms, because at ss_cold ngspice stopped with 'timestep too small'
+at 1.062 ms in an earlier run (`doc/failures.rst`, open item ramp_crash). The model's edge deck
+now starts from the stopped circuit; on the final commit `signoff sim signoff/himosc.toml model`
+gives the same errors (0.075 / 0.119 / 0.063%) with no transient fallback.
 
 The timing capacitor, the charge cell and the comparator are drawn (layout/) and sign off on
 their own (`signoff run` of each configuration on the final layout), each with zero DRC errors,
@@ -113,7 +113,7 @@ Two commands do all the set-up and checking:
     make check    # the unit tests, the own LU.b and wide-metal spacing checks, then signoff run on every configuration in signoff/
 
 The test command is `make check`, which `.ci/run` calls. A whole `make check` takes
-about 50 minutes on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
+about 56 minutes on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
 `signoff sim signoff/himosc.toml BENCH --corner tt --samples 0`.
 
 Records too long for CI are make targets written up in `doc/model.rst`: `make model-sweep`
