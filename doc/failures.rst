@@ -411,3 +411,13 @@ start-up kick with a time constant of about 7 us. Fix: the drive starts at 90 us
 fails if the held current still moves by more than 5e-5 over the last 10 us. The comparators' trip
 search of plus or minus 4 mV also missed offsets under mismatch (up to 4.9 mV in sample 1), so it
 searches plus or minus 20 mV in three stages.
+
+The capacitor bench hid a wrong capacitor behind a void run
+-----------------------------------------------------------
+
+tcap_cv compared its own copies of the NMOS and PMOS parts with the cell and quit with an error when
+they differed. A capacitor wired in the wrong connection therefore gave no figure at all, and
+signoff counts a run with no value as an error, not as a caught fault. Fix: the bench prints the
+parts' shortfall against the cell as two figures held by their own rows (between -0.2 and 8%), so
+the slope rows measure the wrong capacitor (495 ppm/C against 2550 to 3360 with the PMOS part in
+the accumulation connection) and the fault is caught by a row.

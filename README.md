@@ -86,7 +86,7 @@ now starts from the stopped circuit; on the final commit `signoff sim signoff/hi
 gives the same errors (0.075 / 0.119 / 0.063%) with no transient fallback.
 
 The timing capacitor, the charge cell and the comparator are drawn (layout/) and sign off on
-their own (`signoff run` of each configuration on the final layout), each with zero DRC errors,
+their own (`signoff run` of each configuration in the CI run of 3e44232), each with zero DRC errors,
 an LVS match and rows on its extracted netlist: the
 capacitor's hot-half slope and the sum of its parts (`signoff/himosc_tcap.toml`), the range B over
 range A source current, 0.2455 at tt against 0.2425 to 0.2475 (`signoff/himosc_charge.toml`), and
