@@ -115,7 +115,7 @@ def shortest_period(rises, settled):
     return np.diff(rises).min() / settled
 
 
-def freq_a(folder, vdd, count=4, count_b=2):
+def freq_a(folder, vdd, count=4):
     """Range A frequency, duty, currents, bias line ripple and the shortest period after EN, then the ratio to range B."""
     time, wave = read_columns(os.path.join(folder, "freq_a.txt"),
                               ["clk", "idd", "iref", *RIPPLE_NODES, "vdd", "range"])
@@ -142,10 +142,18 @@ def freq_a(folder, vdd, count=4, count_b=2):
     lines += [fmt(f"ripple_{node}_mv", ripple[node]) for node in RIPPLE_NODES]
     lines.append(fmt("ripple_bias_mv", max(ripple["pbias"], ripple["nbias"])))
 
-    # range B from the first rising edge after the switch, which ends the cut period
-    b_start, b_stop, _ = whole_periods(rises[rises > switch], falls, count_b, first=1)
-    period_b = (b_stop - b_start) / count_b
+    period_b = period_after(rises, falls, switch)
     return lines + [fmt("freq_b_hz", 1 / period_b), fmt("ratio_ba", (stop - start) / count / period_b)]
+
+
+def period_after(rises, falls, switch):
+    """One whole period after a range switch, from the edge that ends the cut phase to the next of its kind."""
+    marks = sorted([(t, True) for t in rises if t > switch] + [(t, False) for t in falls if t > switch])
+    if len(marks) < 3:
+        raise MeasureError(f"only {len(marks)} CLK edges after the range switch, 3 needed")
+    if marks[0][1] == marks[1][1] or marks[1][1] == marks[2][1]:
+        raise MeasureError("CLK edges after the range switch do not alternate")
+    return marks[2][0] - marks[0][0]
 
 
 def split_by_level(time, control, vdd):
@@ -219,7 +227,8 @@ def supply(folder, vdd):
     for name, high, first, count in (("a", False, 3, 2), ("b", True, 2, 1)):
         freq = {}
         for level in SUPPLY_LEVELS:
-            steady = (np.abs(wave["supply"] - level) < 0.005) & ((wave["range"] > level / 2) == high)
+            steady = ((np.abs(wave["supply"] - level) < 0.005) & ((wave["range"] > level / 2) == high)
+                      & (time > START_BUDGET))
             begin, end = longest_run(time, steady)
             if begin is None:
                 raise MeasureError(f"no steady {level} V stretch in range {name.upper()}")

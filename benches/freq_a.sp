@@ -34,11 +34,14 @@ end
 set switch_time = "$&now"
 alter vrange_ctl dc = 1
 
-* run until the third rising edge after the switch, in steps of 5 us
+* run until the third CLK edge after the switch, in steps of 5 us: the first ends the cut
+* phase, and the first and third bound one whole range B period
 while now < 390u
-  let edge_b = 0
-  meas tran edge_b when v(CLK)=vhalf rise=3 td=$switch_time
-  if edge_b > 0
+  let fall_b = 0
+  let rise_b = 0
+  meas tran fall_b when v(CLK)=vhalf fall=2 td=$switch_time
+  meas tran rise_b when v(CLK)=vhalf rise=2 td=$switch_time
+  if fall_b > 0 or rise_b > 0
     break
   end
   let now = now + 5u

@@ -8,15 +8,30 @@ vsupply vdd_src 0 {vdd}
 .save v(CLK) v(RANGE)
 .control
 set num_threads=1
-* run range A past the start-up budget and three more rising edges
+* run range A in steps of 2 us until both the sixth rising edge and the fourth past the 50 us
+* start-up budget are in, the later of which ends the third measured period
 delete all
-stop when time > 110u
+stop when time > 80u
 tran 50n 700u
+let now = 80u
+while now < 200u
+  let edge = 0
+  let edge_budget = 0
+  meas tran edge when v(CLK)=vhalf rise=6
+  meas tran edge_budget when v(CLK)=vhalf rise=4 td=50u
+  if edge > 0 and edge_budget > 0
+    break
+  end
+  let now = now + 2u
+  set stop_time = "$&now"
+  delete all
+  stop when time > $stop_time
+  resume
+end
 meas tran rise1 when v(CLK)=vhalf rise=1 td=50u
 meas tran rise3 when v(CLK)=vhalf rise=3 td=50u
 let half_a = (rise3 - rise1) / 4
 let half_b = 4 * half_a
-let now = 110u
 
 * switch six times: range, phase (1 high, 0 low), share of the half period, dwell after
 let to_range = vector(6)
@@ -40,8 +55,9 @@ let share[2] = 0.9
 let share[3] = 0.1
 let share[4] = 0.5
 let share[5] = 0.9
+* range B for the cut period and three whole ones, with a margin for the ratio's tolerance
 let dwell = vector(6)
-let dwell[0] = 230u
+let dwell[0] = 34.4 * half_a
 let dwell[1] = 25u
 let dwell[2] = 60u
 let dwell[3] = 25u

@@ -40,10 +40,13 @@ def write_freq_a(path, time, clk, idd=None, iref=None, lines=None, period_b=40e-
     nodes = [lines.get(node, zero + level) for node, level in zip(clock.RIPPLE_NODES, (2.0, 0.7, 0.7, 0.4))]
     vectors = [clk, zero if idd is None else idd, zero if iref is None else iref, *nodes, lines.get("vdd", zero + VDD)]
 
-    # switch to range B after the last sample, each other vector holding its last value
+    # switch to range B after the last sample, each other vector holding its last value and the
+    # clock ending its cut phase 3 us later
     step = time[1] - time[0]
     time_b = time[-1] + step * np.arange(1, int(round(length_b / step)) + 1)
     clk_b = square(time_b, period_b, 0.5, start=time[-1] + 3e-6)
+    if clk[-1] > VDD / 2:
+        clk_b = VDD - clk_b
     vectors = [np.concatenate((clk, clk_b))] + [np.concatenate((v, np.full_like(time_b, v[-1]))) for v in vectors[1:]]
     control = np.concatenate((zero, np.full_like(time_b, VDD)))
     write(path / "freq_a.txt", np.concatenate((time, time_b)), *vectors, control)
@@ -193,6 +196,29 @@ def test_supply_worse_range(tmp_path, worse):
     assert float(values[f"sens_{worse}_pct_per_v"]) == pytest.approx(2.0, rel=0.05)
 
 
+# supply: the start at the corner's own level is not taken for that level's step
+def test_supply_skips_start_at_own_level(tmp_path):
+    time = grid(900e-6, 2e-9)
+    levels = [(0, 3.0, 0), (74e-6, 2.7, 0), (140e-6, 3.0, 0), (205e-6, 3.3, 0), (270e-6, 3.3, 1),
+              (480e-6, 3.0, 1), (690e-6, 2.7, 1)]
+    supply = np.zeros_like(time)
+    control = np.zeros_like(time)
+    clk = np.zeros_like(time)
+    for k, (start, level, high) in enumerate(levels):
+        stop = levels[k + 1][0] if k + 1 < len(levels) else time[-1] + 1
+        part = (time >= start) & (time < stop)
+        supply[part] = level
+        control[part] = level * high
+        period = 10e-6 if not high else 40e-6
+        if k == 0:
+            period *= 0.9
+        clk[part] = square(time[part], period, 0.5, start + 1e-6, level)
+    write(tmp_path / "supply.txt", time, clk, supply, control)
+    values = dict(line.split(" = ") for line in clock.supply(str(tmp_path), VDD))
+    assert float(values["freq_a_30_hz"]) == pytest.approx(100e3, rel=1e-3)
+    assert float(values["sens_pct_per_v"]) == pytest.approx(0.0, abs=0.05)
+
+
 # startup: the first period within 5% of the settled one, after a slow start
 def test_startup_time(tmp_path):
     for name, period, stop in (("a", 10e-6, 150e-6), ("b", 40e-6, 400e-6)):
@@ -224,8 +250,8 @@ def test_longest_run_skips_a_brief_pass():
 
 
 # ratio: one switch from range A to range B at the end of the freq_a run
-def ratio_case(tmp_path, period_a, period_b, first_low=True):
-    time = grid(110e-6, 2e-9)
+def ratio_case(tmp_path, period_a, period_b, first_low=True, stop=110e-6):
+    time = grid(stop, 2e-9)
     write_freq_a(tmp_path, time, square(time, period_a, 0.5, 5e-6), period_b=period_b)
     if not first_low:
         table = np.loadtxt(tmp_path / "freq_a.txt")
@@ -234,9 +260,11 @@ def ratio_case(tmp_path, period_a, period_b, first_low=True):
     return dict(line.split(" = ") for line in clock.freq_a(str(tmp_path), VDD))
 
 
+# the switch falls in a high phase at 110 us and in a low phase at 113 us
+@pytest.mark.parametrize("stop", [110e-6, 113e-6])
 @pytest.mark.parametrize("period_b", [40e-6, 20e-6])
-def test_ratio_known(tmp_path, period_b):
-    values = ratio_case(tmp_path, 10e-6, period_b)
+def test_ratio_known(tmp_path, period_b, stop):
+    values = ratio_case(tmp_path, 10e-6, period_b, stop=stop)
     assert float(values["freq_hz"]) == pytest.approx(100e3, rel=1e-3)
     assert float(values["freq_b_hz"]) == pytest.approx(1 / period_b, rel=1e-3)
     assert float(values["ratio_ba"]) == pytest.approx(10e-6 / period_b, rel=1e-3)
@@ -248,8 +276,8 @@ def test_ratio_needs_range_a_first(tmp_path):
 
 
 def test_ratio_too_few_range_b_periods(tmp_path):
-    with pytest.raises(clock.MeasureError, match="rising CLK edges"):
-        ratio_case(tmp_path, 10e-6, 80e-6)
+    with pytest.raises(clock.MeasureError, match="CLK edges after the range switch, 3 needed"):
+        ratio_case(tmp_path, 10e-6, 200e-6)
 
 
 # shortest period after EN: a long first period passes, short ones are caught
