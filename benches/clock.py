@@ -14,7 +14,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_columns(path, names):
+def read_columns(path, names, min_rows=2):
     """Read an ngspice wrdata file whose vectors share one time base."""
     if not os.path.isfile(path):
         raise MeasureError(f"no waveform file {path}")
@@ -22,7 +22,7 @@ def read_columns(path, names):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path} is not a waveform table: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+    if data.shape[0] < min_rows or data.shape[1] != 2 * len(names):
         raise MeasureError(f"{path} has {data.shape[1]} columns, {2 * len(names)} expected")
     time = data[:, 0]
     for column in range(2, data.shape[1], 2):

@@ -48,14 +48,94 @@ runs past the comparator trips at which they stopped with the default.
 Tolerance checks
 ----------------
 
-``reltol=1e-4`` and ``trtol=1`` hold the accuracy, so they are not loosened for speed. On the
-``freq_a`` deck at tt (drawn comparator and charge cell extracted), ``reltol=1e-3`` ran in 142 s
-against 253 s but gave 96822 Hz against 96341 Hz (+0.50%), and ``trtol=7`` gave 96844 Hz (+0.52%)
-and stopped with 'timestep too small' at the first CLK edge unless the fixture's 1 nF decoupling
-was removed. Both errors are half of the model row's 1%.
-Of the 10096 time points of the first 80 us at tt, 2578 were rejected, and 30795 Newton
-iterations took 78.7 s of matrix load, about 2.6 ms an iteration for about 550 MOS devices of the
-whole circuit.
+The whole-circuit runs use ``method=gear reltol=1e-4 trtol=1 klu chgtol=1e-15``. Most time points
+sit at the CLK edges, about 340 of them at steps near 10 ps within 4 ns of each edge, and 83% of
+the run time is the evaluation of the devices. Looser settings were tried on the ``freq_a`` deck of
+the CI run of dbf6f28 (drawn comparator and charge cell extracted), rerun with other options at
+each corner and measured by ``benches/clock.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Options
+     - Time points
+     - freq_hz
+     - ratio_ba
+     - ripple_bias_mv
+   * - tt
+     - trtol=1
+     - 17009
+     - 96309.4
+     - 0.250498
+     - 0.41768
+   * - tt
+     - trtol=3
+     - 13140
+     - 96325.3
+     - 0.250464
+     - 0.41752
+   * - tt
+     - trap, trtol=1
+     - 13458
+     - 96302.0
+     - 0.250504
+     - 0.41770
+   * - ss_cold
+     - trtol=1
+     - 17826
+     - 95075.0
+     - 0.250648
+     - 0.39587
+   * - ss_cold
+     - trtol=3
+     - 13754
+     - 95091.5
+     - 0.250611
+     - 0.39564
+   * - ss_cold
+     - trap, trtol=1
+     - 14085
+     - 95071.0
+     - 0.250639
+     - 0.39589
+   * - ff_hot
+     - trtol=1
+     - 16458
+     - 96280.4
+     - 0.250596
+     - 0.43655
+   * - ff_hot
+     - trtol=3
+     - 12811
+     - 96295.2
+     - 0.250567
+     - 0.43624
+   * - ff_hot
+     - trap, trtol=1
+     - 13098
+     - 96272.7
+     - 0.250600
+     - 0.43638
+
+``trtol=3`` moves the frequency by 0.017% and the ratio by 0.015% at most, and takes 23% fewer time
+points, and the trapezoidal rule is as fast and as close. A whole ``signoff run`` at ``trtol=3``
+on commit dc14d4a, however, lost 12 of its 69 deck runs to 'timestep too small': eight at the slow
+corner (freq_a and range at 3.0 V and 27 C, and range, supply, drift, enable_toggle, startup_ramp
+and bias_start at ss_cold) and four at tt (drift, startup_ramp and two mismatch samples of
+freq_a). ``trtol=1`` is therefore kept. On the first 76 us at tt, ``reltol=1e-5`` gave the third
+period within 0.009% of ``reltol=1e-4``, so the latter is converged.
+
+Looser settings stop at a CLK edge with 'timestep too small' and trouble at node vdd:
+``chgtol=1e-14`` at 63.2 us, ``reltol=1e-3`` at 63.2 us, ``trtol=7`` at the first edge unless the
+fixture's 1 nF decoupling is removed, and the trapezoidal rule with ``trtol=3`` at 38.9 us. Before
+it stopped, ``reltol=1e-3`` ran the frequency 0.5% high and ``trtol=7`` the second period 0.7%
+short. Each of the following let one failing case through and failed again with another option
+set, so none is a remedy: ``rshunt`` of 1e12 or 1e15 ohm, the load inverter on VDD directly, EN
+from a PWL source, a 1 mohm supply resistor. The schematic comparator in place of the extracted
+one let ``chgtol=1e-14`` and ``reltol=1e-3`` run to 120 us, but with the schematic charge cell as
+well ``chgtol=1e-14`` stopped at 73.2 us. ``itl4=100``, ``gmin=1e-10`` and ``maxord`` of 3 or 4 changed nothing. The cause is not found
+(it is the same report that ends the slow-ramp run at ss_cold, listed as ramp_crash).
 
 Run times
 ---------

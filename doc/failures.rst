@@ -421,3 +421,13 @@ signoff counts a run with no value as an error, not as a caught fault. Fix: the 
 parts' shortfall against the cell as two figures held by their own rows (between -0.2 and 8%), so
 the slope rows measure the wrong capacitor (495 ppm/C against 2550 to 3360 with the PMOS part in
 the accumulation connection) and the fault is caught by a row.
+
+The supply measure took the start-up stretch for the corner's own level
+-----------------------------------------------------------------------
+
+supply takes each level's frequency from the longest stretch over which the supply stays within
+5 mV of it. Once the first step came at 74 us instead of 110 us, the stretch from power-up at the
+corner's own level (0 to 74 us at 3.0 V, tt) was longer than that level's step later in the run,
+and it held only three rising edges after the 50 us start-up budget, so the measure failed at tt.
+Fix: a stretch counts only after the start-up budget, so each level is measured after its own
+step, and a test holds a longer start-up stretch at a level whose clock is 10% fast.

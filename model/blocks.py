@@ -4,10 +4,13 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import clock  # noqa: E402
 
 # vcap starts below V_TL, so that comparator L sets the latch
 START_BELOW_V = 0.06
@@ -92,30 +95,24 @@ def run(setting, name, body, control):
     return folder
 
 
-def read_table(folder, file_name, columns):
+def read_table(folder, file_name, columns, min_rows=2):
     """Read an ngspice wrdata file of columns vectors on one scale."""
-    path = os.path.join(folder, file_name)
-    if not os.path.isfile(path):
-        raise SimulationError(f"no output file {path}")
+    names = [f"vector{k}" for k in range(columns)]
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SimulationError(f"{path} is not a table: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns or not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path} holds no clean table of {columns} vectors")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+        scale, wave = clock.read_columns(os.path.join(folder, file_name), names, min_rows)
+    except clock.MeasureError as error:
+        raise SimulationError(str(error)) from None
+    return scale, [wave[name] for name in names]
 
 
 def crossing(time, value, level, rising, after=None):
     """First time after a given time at which the value crosses the level."""
-    above = value > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    times = clock.crossings(time, value, level, rising)
     if after is not None:
-        index = index[time[index + 1] > after]
-    if not len(index):
+        times = times[times > after]
+    if not len(times):
         raise SimulationError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g}")
-    k = index[0]
-    return time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+    return times[0]
 
 
 def integral(time, value, start, stop):
@@ -241,16 +238,11 @@ wrdata trip_l.txt v(S)
 
 
 def read_table_op(folder):
-    path = os.path.join(folder, "thresholds.txt")
-    if not os.path.isfile(path):
-        raise SimulationError(f"no output file {path}")
-    try:
-        row = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SimulationError(f"{path} is not a table: {error}") from None
-    if row.shape[0] != 1 or row.shape[1] != 4 or not np.all(np.isfinite(row)):
-        raise SimulationError(f"{path} holds no operating point of two thresholds")
-    return None, (float(row[0, 1]), float(row[0, 3]))
+    """The two thresholds from the one-row table of an operating point."""
+    _, (vth, vtl) = read_table(folder, "thresholds.txt", 2, min_rows=1)
+    if len(vth) != 1:
+        raise SimulationError(f"{folder}/thresholds.txt holds {len(vth)} rows, one operating point expected")
+    return None, (float(vth[0]), float(vtl[0]))
 
 
 RAMP_V_PER_S = 1e4
@@ -440,16 +432,14 @@ end
 wrdata clock.txt v(CLK)
 """
     folder = run(setting, "model_whole", body, control)
-    time, (clock,) = read_table(folder, "clock.txt", 1)
-    return settled_frequency(time, clock, setting.vdd)
+    time, (clk,) = read_table(folder, "clock.txt", 1)
+    return settled_frequency(time, clk, setting.vdd)
 
 
-def settled_frequency(time, clock, vdd):
+def settled_frequency(time, clk, vdd):
     """Frequency over the measured periods of a clock, and how far the last differs from the first."""
     last = FIRST_MEASURED_EDGE + MEASURED_PERIODS
-    above = clock > vdd / 2
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    rises = time[index] + (vdd / 2 - clock[index]) * (time[index + 1] - time[index]) / (clock[index + 1] - clock[index])
+    rises = clock.crossings(time, clk, vdd / 2, True)
     if len(rises) < last:
         raise SimulationError(f"only {len(rises)} rising CLK edges in the whole circuit, {last} needed")
     periods = np.diff(rises[FIRST_MEASURED_EDGE - 1:last])

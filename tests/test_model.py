@@ -118,5 +118,5 @@ def test_garbled_table_fails(tmp_path):
     (tmp_path / "table.txt").write_text("0 1 0 2\n1e-6 nan 1e-6 3\n")
     with pytest.raises(SimulationError):
         read_table(str(tmp_path), "table.txt", 2)
-    with pytest.raises(SimulationError, match="no output file"):
+    with pytest.raises(SimulationError, match="no waveform file"):
         read_table(str(tmp_path), "absent.txt", 1)
