@@ -126,7 +126,11 @@ def freq_a(folder, vdd, count=4):
     switch = spans[1][0]
     rises_a = rises[rises < switch]
     start, stop, duty = settled_periods(rises_a, falls, count)
+    measured = rises_a[(rises_a >= start) & (rises_a <= stop)]
+
+    # settling: the last measured period against the mean of all of them
     lines = [fmt("freq_hz", count / (stop - start)), fmt("duty_pct", 100 * duty),
+             fmt("settle_ppm", 1e6 * abs((measured[-1] - measured[-2]) * count / (stop - start) - 1)),
              fmt("idd_ua", -1e6 * average(time, wave["idd"], start, stop)),
              fmt("iref_ua", -1e6 * average(time, wave["iref"], start, stop)),
              fmt("min_period_ratio", shortest_period(rises_a, (stop - start) / count))]
@@ -134,7 +138,6 @@ def freq_a(folder, vdd, count=4):
     # Take the ripple over the last half of the measured periods, after the reference has settled,
     # and pbias against VDD, the gate drive of the PMOS mirrors, so that the fixture's supply droop
     # at a CLK edge does not count.
-    measured = rises_a[(rises_a >= start) & (rises_a <= stop)]
     settled_start = measured[count // 2]
     lines_mv = {node: wave[node] for node in RIPPLE_NODES}
     lines_mv["pbias"] = wave["vdd"] - wave["pbias"]

@@ -5,6 +5,9 @@
 .csparam vhalf={vdd/2}
 vsupply vdd_src 0 {vdd}
 
+* Take steps of at most 20 ns at the default charge tolerance. A longer step taken as a comparator
+* trip begins can let Newton run away in the kit's MOS model (doc/cpu_time.rst).
+.option chgtol=1e-14
 .save v(CLK)
 .control
 set num_threads=1
@@ -15,7 +18,7 @@ foreach celsius -20 5 27 55 85
   set temp = $celsius
   delete all
   stop when time > 80u
-  tran 50n 300u
+  tran 50n 300u 0 20n
   let now = 80u
   while now < 280u
     let edge = 0

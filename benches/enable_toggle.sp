@@ -8,6 +8,9 @@ vsupply vdd_src 0 {vdd}
 * slow the EN steps to a 10 ns edge through the fixture's 10 kohm
 cen_edge EN 0 1p
 
+* Take steps of at most 20 ns at the default charge tolerance. A longer step taken as a comparator
+* trip begins can let Newton run away in the kit's MOS model (doc/cpu_time.rst).
+.option chgtol=1e-14
 .save v(CLK) v(EN) v(xdut.stop)
 .control
 set num_threads=1
@@ -15,7 +18,7 @@ set num_threads=1
 * run past the hold-off and four settled periods
 delete all
 stop when time > 110u
-tran 50n 230u
+tran 50n 230u 0 20n
 meas tran rise_a when v(CLK)=vhalf rise=4
 meas tran rise_b when v(CLK)=vhalf rise=6
 let period = (rise_b - rise_a) / 2

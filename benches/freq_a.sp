@@ -5,6 +5,9 @@
 .csparam vhalf={vdd/2}
 vsupply vdd_src 0 {vdd}
 
+* Take steps of at most 20 ns at the default charge tolerance. A longer step taken as a comparator
+* trip begins can let Newton run away in the kit's MOS model (doc/cpu_time.rst).
+.option chgtol=1e-14
 .save v(CLK) i(vsupply) i(vref) v(xdut.pbias) v(xdut.nbias) v(xdut.vth) v(xdut.vtl) v(VDD) v(RANGE)
 .control
 set num_threads=1
@@ -13,7 +16,7 @@ set num_threads=1
 * start-up budget are in, the later of which ends the fourth measured period
 delete all
 stop when time > 80u
-tran 50n 400u
+tran 50n 400u 0 20n
 let now = 80u
 while now < 300u
   let edge_a = 0

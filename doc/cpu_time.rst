@@ -134,8 +134,41 @@ short. Each of the following let one failing case through and failed again with 
 set, so none is a remedy: ``rshunt`` of 1e12 or 1e15 ohm, the load inverter on VDD directly, EN
 from a PWL source, a 1 mohm supply resistor. The schematic comparator in place of the extracted
 one let ``chgtol=1e-14`` and ``reltol=1e-3`` run to 120 us, but with the schematic charge cell as
-well ``chgtol=1e-14`` stopped at 73.2 us. ``itl4=100``, ``gmin=1e-10`` and ``maxord`` of 3 or 4 changed nothing. The cause is not found
-(it is the same report that ends the slow-ramp run at ss_cold, listed as ramp_crash).
+well ``chgtol=1e-14`` stopped at 73.2 us. ``itl4=100``, ``gmin=1e-10`` and ``maxord`` of 3 or 4 changed nothing.
+
+Why the runs stop
+-----------------
+
+Every stop traced so far comes on one step of the full 50 ns, taken just as a fast transition
+begins: a trip of the lower comparator at 63.2 us (``chgtol=1e-14``, ``reltol=1e-3`` and both
+schematic cells), or the start-up timer releasing the latch at 38.9 us (trapezoidal rule with
+``trtol=3``). The kit's PSP103 model, loaded through OSDI, has no Newton voltage limiting, so that
+one attempt runs away. A zero-current Verilog-A probe on each of the 353 nodes showed the second
+stage of the lower comparator at -9.6 V after the first load, the comparator output at +389 V
+after the third, and the comparator tails at up to 1e8 V after about 40 loads, where the PSP
+instances give NaN (a lone PSP pair survives a 1e3 V step and gives NaN at 1e6 V). Each shorter
+retry then starts from that iterate, not from the last accepted point, and stops after one load,
+so the step falls to 6.25e-20 s. The node in the message (vdd) is only the first one that the
+convergence test reaches. With ``chgtol=1e-15`` the truncation error shrinks the step from 19 to
+2 ns before the second stage moves, which is why it runs. That the failed iterate is kept only for
+OSDI devices is an inference from the trace, not checked in the ngspice source.
+
+Two remedies ran ``chgtol=1e-14`` through, on the ``freq_a`` deck to 120 us:
+
+* A largest step of 20 ns (``tran 50n 120u 0 20n``) gave the period within 0.011% at tt, 0.006%
+  at ss_cold and 0.012% at ff_hot of the ``chgtol=1e-15`` runs, in 19 to 27% fewer Newton
+  iterations (38366, 40637 and 37026). It also ran ``reltol=1e-3`` and the trapezoidal rule with
+  ``trtol=3``. It costs time wherever the clock is slow or stopped: 66515 time points against
+  13511 on the 1 ms supply ramp at ss_cold, and about 2000 of them in each range B period.
+* Moving the 2.98 fF coupling between the lower comparator's second stage (x1) and its mirror
+  node (d1) to VSS, in place of a shield between the two tracks, also let the 50 ns step run and
+  carried the 1 ms ramp at ss_cold past 1.1 ms. That coupling feeds the second stage back into the
+  first, so each trip is faster with it, and without it the period is 0.24% longer. It is not the
+  whole cause, because the netlist with both cells from their schematics, which has no coupling
+  capacitors, stops at the same trip. The shield is not drawn.
+
+Neither is in the benches yet. The first would go with ``chgtol=1e-14`` into the benches whose
+clock runs in range A, and the second into the comparator's layout.
 
 Run times
 ---------

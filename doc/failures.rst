@@ -399,7 +399,12 @@ trip). The step had been 47 ns, and ngspice then failed to converge at every ste
 stop at the same time, and removing the fixture's 1 nF decoupling moved it to 1.009 ms. Fix: the
 run ends at 1.06 ms, six periods past the ramp's end. The measure needs only the last two periods,
 and the figures of the three corners, recomputed from that run's waveforms cut at 1.06 ms, are the
-same to five digits. The cause is not found, and the item stays in the open list.
+same to five digits. The mechanism was found later in the freq_a runs that stop the same way
+(``doc/cpu_time.rst``, why the runs stop): one long step taken as a fast transition begins lets
+Newton run away in the kit's MOS model, and every shorter retry starts from the runaway iterate. A
+trial of this deck with a 50 ns largest step ran to 1.1 ms at ss_cold with the same figures (34554
+time points against 13487), but the failed step had been 47 ns, so that may be chance rather than
+a remedy. The item stays in the open list.
 
 The model's edge deck drove vcap before the reference had settled
 -----------------------------------------------------------------

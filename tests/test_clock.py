@@ -66,6 +66,25 @@ def test_freq_a_known_clock(tmp_path):
     assert float(values["iref_ua"]) == pytest.approx(0.8, rel=1e-6)
 
 
+# settling: the last measured period against the mean, for a steady and a lengthening clock
+def clock_from_rises(time, rises, duty=0.5):
+    wave = np.zeros_like(time)
+    for rise, following in zip(rises, rises[1:]):
+        wave[(time >= rise) & (time < rise + duty * (following - rise))] = VDD
+    return wave
+
+
+@pytest.mark.parametrize("measured, expected", [((10, 10, 10, 10), 0.0), ((9.6, 9.8, 9.9, 10.0), 17811.0)])
+def test_freq_a_settling(tmp_path, measured, expected):
+    time = grid(110e-6)
+    rises = [5e-6 + 10e-6 * k for k in range(6)]
+    for period in measured + (10,):
+        rises.append(rises[-1] + period * 1e-6)
+    write_freq_a(tmp_path, time, clock_from_rises(time, rises))
+    values = dict(line.split(" = ") for line in clock.freq_a(str(tmp_path), VDD))
+    assert float(values["settle_ppm"]) == pytest.approx(expected, abs=0.02 * expected + 200)
+
+
 # a slow first period must not enter the figure
 def test_freq_a_starts_at_third_edge(tmp_path):
     time = grid(120e-6)
