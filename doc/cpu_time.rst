@@ -2,7 +2,9 @@ CPU time
 ========
 
 Each run is one ngspice process on one thread. The whole-circuit benches run at a 50 ns print
-step, which is also their largest time step, and with the KLU solver and ``chgtol=1e-15``. The
+step, which is also their largest time step, and with the KLU solver and ``chgtol=1e-15``, except
+``freq_a``, ``drift`` and ``enable_toggle``, which take steps of at most 20 ns at the default
+``chgtol=1e-14`` (below). The
 times below are the wall time of each run in one ``signoff run signoff/himosc.toml`` on an 8-core
 machine with eight runs at once, read from the run folders' file times.
 
@@ -167,16 +169,24 @@ Two remedies ran ``chgtol=1e-14`` through, on the ``freq_a`` deck to 120 us:
   whole cause, because the netlist with both cells from their schematics, which has no coupling
   capacitors, stops at the same trip. The shield is not drawn.
 
-Neither is in the benches yet. The first would go with ``chgtol=1e-14`` into the benches whose
-clock runs in range A, and the second into the comparator's layout.
+The first is in the benches whose clock runs in range A (``freq_a``, ``drift`` and
+``enable_toggle``), which set ``chgtol=1e-14`` and a 20 ns largest step in their own deck. On the
+``freq_a`` deck at tt it gave 96321.9 Hz against 96309.4 Hz (+0.013%), a duty of 49.967 against
+50.022% and a ratio 0.008% lower, in 20% less CPU time. Every run of ``freq_a`` (the three corners,
+their 3.0 V and 27 C runs and the 30 mismatch samples, and four mismatch samples at ss_cold),
+``drift`` and ``enable_toggle`` at the three corners ran through, with the drift figures within
+0.2 ppm/C and the enable toggle's shortest half period within 0.0012 of the ``chgtol=1e-15`` runs.
+A drift run took 463 to 495 s against 631 to 688 s, eight runs at once. The benches that spend most
+of their time in range B or stopped (range, supply, startup, startup_ramp, bias_start) keep the
+50 ns step and ``chgtol=1e-15``, because a 20 ns step costs more there than it saves at the edges.
+The shield is not drawn.
 
 Run times
 ---------
 
-From the run of ``.ci/run`` on commit 90102b1 whose figures the README gives, with the drawn
-comparator and charge cell extracted (50.4 minutes of wall time for the spec check, eight runs at
-once, with two more simulation jobs on the machine for part of the time, so the times below are
-somewhat long). The figures are the wall time of each run, from its folder's file times:
+From the run of ``.ci/run`` on a fresh clone of commit a7cbbb7 whose figures the README gives,
+with the drawn comparator and charge cell extracted, eight runs at once and nothing else on the
+machine. The figures are the wall time of each run, from its folder's file times:
 
 .. list-table::
    :header-rows: 1
@@ -188,56 +198,61 @@ somewhat long). The figures are the wall time of each run, from its folder's fil
      - What a run holds
    * - freq_a
      - 36
-     - 301
-     - 8795
-     - range A to the fourth measured period, then range B for three periods: about 225 us at tt; 30 mismatch samples at tt
+     - 151
+     - 4988
+     - range A to the fourth measured period, then one whole range B period after the switch:
+       166 us at tt; 30 mismatch samples at tt
    * - range
      - 6
-     - 801
-     - 3772
-     - range A, range B for 230 us, then five more switches
+     - 496
+     - 2851
+     - range A to the third measured period, range B for the cut period and three whole ones,
+       then five more switches: 544 us at tt
    * - supply
      - 3
-     - 784
-     - 2293
-     - three supplies in each range
+     - 645
+     - 1829
+     - three supplies in each range, each measured after its own step: 679 us at tt
    * - drift
      - 3
-     - 587
-     - 1681
+     - 514
+     - 1513
      - five temperatures, each ended after its third measured period
    * - startup_ramp
      - 3
-     - 739
-     - 1526
-     - a 1 ms supply ramp to the corner's supply and 80 us more (60 us since; the ss_cold run stopped at 1.062 ms)
+     - 587
+     - 1140
+     - a 1 ms supply ramp to the corner's supply and 60 us more
    * - startup
      - 3
-     - 514
-     - 1458
-     - 150 us in range A and 360 us in range B from a 10 us supply ramp
+     - 289
+     - 826
+     - each range from a 10 us supply ramp to its seventh rising edge: 125 us in range A and
+       325 us in range B at tt
    * - enable_toggle
      - 3
-     - 331
-     - 945
+     - 225
+     - 656
      - 230 us: EN falls in a high phase and rises again
    * - model
      - 3
-     - 254
-     - 707
+     - 192
+     - 526
      - the block decks of the model and the whole circuit in range A to the fifth rising edge
    * - bias_start
      - 3
-     - 76
-     - 219
+     - 57
+     - 155
      - the reference alone, three cases
 
-The whole-circuit benches take about 350 CPU-minutes, so the spec check cannot fall under about
-44 minutes on 8 cores and would take about three hours on 2. The 30 samples of ``freq_a`` are a
-third of it. Nothing that keeps the accuracy was found to shorten a run by more than a few
-percent: most time points sit at the CLK edges, where the truncation error sets the step. Fewer
-devices in the reference and control blocks, whose long-gate stacks hold 217 of about 550 MOS
-devices, are the next place to look.
-
-The run of ``.ci/run`` on commit 3e44232, again with two more simulation jobs on the machine, took 3358 s in all,
-54.4 minutes of it in the spec check.
+The whole-circuit benches took 14506 s, 242 CPU-minutes, against 318 in the CI run of dbf6f28,
+the same circuit, before the runs were cut to what their measures need and the 20 ns step went into
+``freq_a``, ``drift`` and ``enable_toggle``. ``.ci/run`` took 2263 s (37.7 minutes), 2164 s of it
+in the spec check. Eight runs were busy until 1500 s, after which the machine emptied: the runs
+start in the order of the rows that need them, so the slow-ramp run at ff_hot (587 s), whose rows
+are the project's own and come after the locked ones, started at 1576 s and ended the check. With
+no such tail the check would take about 1810 s, so 30 minutes on 8 cores needs the whole-circuit
+runs under about 210 CPU-minutes. About 83% of a run is the evaluation of about 550 MOS devices
+at three to four Newton iterations a time point, so fewer devices in the reference and control
+blocks (217 in long-gate stacks) are the next place to look. On 2 cores the check would take
+about two hours.

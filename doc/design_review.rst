@@ -288,8 +288,8 @@ rough, and simulated nothing.
        criterion.
      - ``freq_a`` at ss_cold and ff_hot with each period's frequency and bias means printed;
        ``freq_a`` prints ``settle_ppm``, the last measured period against the mean of the four,
-       and the row ``freq_settled`` holds it under 1000 ppm at every corner (154 / 129 / 141 ppm
-       in the run of 89a56ef at tt / ss_cold / ff_hot)
+       and the row ``freq_settled`` holds it under 1000 ppm at every corner (132 / 132 / 173 ppm
+       in the CI run of a7cbbb7 at tt / ss_cold / ff_hot)
      - open in part (``ripple_window``): the ripple is still taken over the last two periods
    * - 26
      - The ripple row names only VDD less pbias and nbias. V_TH and V_TL (a 1 mV step is 0.33% of

@@ -81,7 +81,11 @@ with "timestep too small" where the upper comparator's output falls after the ov
 Lowering gmin or adding supply decoupling moved the failure to other samples. Setting
 ``trtol=1``, which makes the truncation-error control stricter, ran all 30 samples of ``freq_a``
 at tt. The 1 nF supply decoupling in the whole-circuit fixture was kept, because a real supply has
-it.
+it. The cause was found later (``doc/cpu_time.rst``, why the runs stop): a long step taken as a
+comparator trip begins lets Newton run away in the kit's MOS model, which has no voltage limiting,
+and the smaller truncation tolerance shrinks the step ahead of each trip. ``trtol=3`` brought the
+stops back in 12 of 69 runs of a whole signoff run, so the benches whose clock runs in range A
+now cap the step at 20 ns instead, at the default ``chgtol``.
 
 Range switching and the first periods
 -------------------------------------

@@ -193,11 +193,8 @@ def test_drift_box(tmp_path, order):
     assert float(values["tc_ppm_per_c"]) == pytest.approx(50, rel=0.02)
 
 
-# supply: the worse of both ranges is reported
-@pytest.mark.parametrize("worse", ["a", "b"])
-def test_supply_worse_range(tmp_path, worse):
-    time = grid(1200e-6, 2e-9)
-    levels = [(0, 3.0, 0), (150e-6, 2.7, 0), (250e-6, 3.3, 0), (350e-6, 3.3, 1), (600e-6, 3.0, 1), (850e-6, 2.7, 1)]
+def write_supply(path, time, levels, period_of):
+    """A supply table: each level from its start time, RANGE high where asked, the clock restarting 1 us later."""
     supply = np.zeros_like(time)
     control = np.zeros_like(time)
     clk = np.zeros_like(time)
@@ -206,10 +203,19 @@ def test_supply_worse_range(tmp_path, worse):
         part = (time >= start) & (time < stop)
         supply[part] = level
         control[part] = level * high
+        clk[part] = square(time[part], period_of(k, level, high), 0.5, start + 1e-6, level)
+    write(path / "supply.txt", time, clk, supply, control)
+
+
+# supply: the worse of both ranges is reported
+@pytest.mark.parametrize("worse", ["a", "b"])
+def test_supply_worse_range(tmp_path, worse):
+    def period_of(k, level, high):
         slope = 0.02 if (worse == "b") == bool(high) else 0.005
-        period = (10e-6 if not high else 40e-6) / (1 + slope * (level - 3.0))
-        clk[part] = square(time[part], period, 0.5, start + 1e-6, level)
-    write(tmp_path / "supply.txt", time, clk, supply, control)
+        return (10e-6 if not high else 40e-6) / (1 + slope * (level - 3.0))
+
+    levels = [(0, 3.0, 0), (150e-6, 2.7, 0), (250e-6, 3.3, 0), (350e-6, 3.3, 1), (600e-6, 3.0, 1), (850e-6, 2.7, 1)]
+    write_supply(tmp_path, grid(1200e-6, 2e-9), levels, period_of)
     values = dict(line.split(" = ") for line in clock.supply(str(tmp_path), VDD))
     assert float(values["sens_pct_per_v"]) == pytest.approx(2.0, rel=0.05)
     assert float(values[f"sens_{worse}_pct_per_v"]) == pytest.approx(2.0, rel=0.05)
@@ -217,22 +223,12 @@ def test_supply_worse_range(tmp_path, worse):
 
 # supply: the start at the corner's own level is not taken for that level's step
 def test_supply_skips_start_at_own_level(tmp_path):
-    time = grid(900e-6, 2e-9)
+    def period_of(k, level, high):
+        return (10e-6 if not high else 40e-6) * (0.9 if k == 0 else 1.0)
+
     levels = [(0, 3.0, 0), (74e-6, 2.7, 0), (140e-6, 3.0, 0), (205e-6, 3.3, 0), (270e-6, 3.3, 1),
               (480e-6, 3.0, 1), (690e-6, 2.7, 1)]
-    supply = np.zeros_like(time)
-    control = np.zeros_like(time)
-    clk = np.zeros_like(time)
-    for k, (start, level, high) in enumerate(levels):
-        stop = levels[k + 1][0] if k + 1 < len(levels) else time[-1] + 1
-        part = (time >= start) & (time < stop)
-        supply[part] = level
-        control[part] = level * high
-        period = 10e-6 if not high else 40e-6
-        if k == 0:
-            period *= 0.9
-        clk[part] = square(time[part], period, 0.5, start + 1e-6, level)
-    write(tmp_path / "supply.txt", time, clk, supply, control)
+    write_supply(tmp_path, grid(900e-6, 2e-9), levels, period_of)
     values = dict(line.split(" = ") for line in clock.supply(str(tmp_path), VDD))
     assert float(values["freq_a_30_hz"]) == pytest.approx(100e3, rel=1e-3)
     assert float(values["sens_pct_per_v"]) == pytest.approx(0.0, abs=0.05)

@@ -41,7 +41,7 @@ The subcircuit is `himosc VREF EN RANGE CLK VDD VSS` in `spice/himosc.spice`.
 
 The datasheet, `doc/datasheet.rst`, gives every row with its limit, its figure at each corner,
 the netlist that its bench simulated and its run, with plots and the open items. The figures
-below are from the run of `.ci/run` on a fresh clone of commit 3e44232 (`signoff run
+below are from the run of `.ci/run` on a fresh clone of commit a7cbbb7 (`signoff run
 signoff/himosc.toml`, SIGNOFF OPEN: the bias ripple row is the one failure, and it is listed).
 Each figure is marked by what simulated it:
 
@@ -57,20 +57,21 @@ and cap bcs, 3.3 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Range A frequency | 95 to 105 kHz at tt | 96.31 kHz | 95.08 kHz | 96.28 kHz | freq_a | extracted | met |
-| Range A at 3.0 V, 27 C | within 20% of typical | 96.31 kHz | 96.92 kHz (+0.6%) | 95.81 kHz (-0.5%) | freq_a | extracted | met |
+| Range A frequency | 95 to 105 kHz at tt | 96.32 kHz | 95.08 kHz | 96.29 kHz | freq_a | extracted | met |
+| Range A at 3.0 V, 27 C | within 20% of typical | 96.32 kHz | 96.93 kHz (+0.6%) | 95.82 kHz (-0.5%) | freq_a | extracted | met |
 | Range B at 3.0 V, 27 C | within 20% of typical | 24.13 kHz | 24.31 kHz (+0.8%) | 23.97 kHz (-0.6%) | range | extracted | met |
 | Range B over range A | 0.2425 to 0.2575 | 0.2505 | 0.2506 | 0.2506 | range | extracted | met |
-| Range B over range A, mismatch | mean +-3 sigma in 0.2425 to 0.2575 | 0.2473 to 0.2540 (30 samples) | | | freq_a | extracted | met |
+| Range B over range A, mismatch | mean +-3 sigma in 0.2425 to 0.2575 | 0.2473 to 0.2539 (30 samples) | | | freq_a | extracted | met |
 | Temperature drift, box, range A | 500 ppm/C | 94 | 178 | 170 | drift | extracted | met |
-| Supply sensitivity, worse range | 1 %/V | 0.233 | 0.225 | 0.233 | supply | extracted | met |
-| Mismatch, sigma over mean | 3% | 2.38% (30 samples) | | | freq_a | extracted | met |
+| Supply sensitivity, worse range | 1 %/V | 0.233 | 0.224 | 0.232 | supply | extracted | met |
+| Mismatch, sigma over mean | 3% | 2.39% (30 samples) | | | freq_a | extracted | met |
 | Supply current, range A | 8 uA | 4.02 uA | 3.03 uA | 5.28 uA | freq_a | extracted | met |
 | Model frequency against the transistors | 1% | 0.075% | 0.119% | 0.063% | model | model | met |
 | Start-up after a 10 us ramp, worse range | 200 us | 156.6 us | 162.9 us | 155.1 us | startup | extracted | met |
 | Start-up on a 1 ms ramp, from the ramp's start | 1200 us | 906.5 us | 1025.3 us | 902.5 us | startup_ramp | extracted | met |
 | Shortest period after start-up over settled | 0.9 | 0.996 | 0.997 | 0.997 | freq_a, startup, startup_ramp | extracted | met |
-| Shortest half period with EN toggled | 0.9 | 0.994 | 0.996 | 0.994 | enable_toggle | extracted | met |
+| Shortest half period with EN toggled | 0.9 | 0.993 | 0.996 | 0.993 | enable_toggle | extracted | met |
+| Last period in the frequency window over the window's mean | 1000 ppm | 132 ppm | 132 ppm | 173 ppm | freq_a | extracted | met |
 | Shortest half period after a RANGE switch | 0.9 | 0.9995 | 0.998 | 1.000 | range | extracted | met |
 | Reference start-up, worst of three cases | 40 us | 25.5 us | 27.3 us | 24.7 us | bias_start | schematic | met |
 | Follower phase margin, upper / lower | 60 deg | 85.8 / 85.5 | 85.7 / 85.5 | 85.8 / 85.4 | follower_ac | extracted comparator load | met |
@@ -86,7 +87,7 @@ now starts from the stopped circuit; on the final commit `signoff sim signoff/hi
 gives the same errors (0.075 / 0.119 / 0.063%) with no transient fallback.
 
 The timing capacitor, the charge cell and the comparator are drawn (layout/) and sign off on
-their own (`signoff run` of each configuration in the CI run of 3e44232), each with zero DRC errors,
+their own (`signoff run` of each configuration in the CI run of a7cbbb7), each with zero DRC errors,
 an LVS match and rows on its extracted netlist: the
 capacitor's hot-half slope and the sum of its parts (`signoff/himosc_tcap.toml`), the range B over
 range A source current, 0.2455 at tt against 0.2425 to 0.2475 (`signoff/himosc_charge.toml`), and
@@ -113,7 +114,7 @@ Two commands do all the set-up and checking:
     make check    # the unit tests, the own LU.b and wide-metal spacing checks, then signoff run on every configuration in signoff/
 
 The test command is `make check`, which `.ci/run` calls. A whole `make check` takes
-about 56 minutes on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
+about 38 minutes on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
 `signoff sim signoff/himosc.toml BENCH --corner tt --samples 0`.
 
 Records too long for CI are make targets written up in `doc/model.rst`: `make model-sweep`
