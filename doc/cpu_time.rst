@@ -4,9 +4,9 @@ CPU time
 Each run is one ngspice process on one thread. The whole-circuit benches run at a 50 ns print
 step, which is also their largest time step, and with the KLU solver and ``chgtol=1e-15``, except
 ``freq_a``, ``drift`` and ``enable_toggle``, which take steps of at most 20 ns at the default
-``chgtol=1e-14`` (below). The
-times below are the wall time of each run in one ``signoff run signoff/himosc.toml`` on an 8-core
-machine with eight runs at once, read from the run folders' file times.
+``chgtol=1e-14`` (below). The times below are the wall time of each run in one ``signoff run
+signoff/himosc.toml`` on an 8-core machine with eight runs at once, read from the run folders'
+file times.
 
 Step and solver checks
 ----------------------
@@ -128,7 +128,8 @@ and bias_start at ss_cold) and four at tt (drift, startup_ramp and two mismatch 
 freq_a). ``trtol=1`` is therefore kept. On the first 76 us at tt, ``reltol=1e-5`` gave the third
 period within 0.009% of ``reltol=1e-4``, so the latter is converged.
 
-Looser settings stop at a CLK edge with 'timestep too small' and trouble at node vdd:
+Looser settings stop at a comparator trip or at the release of the start-up timer with 'timestep
+too small' and trouble at node vdd:
 ``chgtol=1e-14`` at 63.2 us, ``reltol=1e-3`` at 63.2 us, ``trtol=7`` at the first edge unless the
 fixture's 1 nF decoupling is removed, and the trapezoidal rule with ``trtol=3`` at 38.9 us. Before
 it stopped, ``reltol=1e-3`` ran the frequency 0.5% high and ``trtol=7`` the second period 0.7%
@@ -172,14 +173,14 @@ Two remedies ran ``chgtol=1e-14`` through, on the ``freq_a`` deck to 120 us:
 The first is in the benches whose clock runs in range A (``freq_a``, ``drift`` and
 ``enable_toggle``), which set ``chgtol=1e-14`` and a 20 ns largest step in their own deck. On the
 ``freq_a`` deck at tt it gave 96321.9 Hz against 96309.4 Hz (+0.013%), a duty of 49.967 against
-50.022% and a ratio 0.008% lower, in 20% less CPU time. Every run of ``freq_a`` (the three corners,
-their 3.0 V and 27 C runs and the 30 mismatch samples, and four mismatch samples at ss_cold),
-``drift`` and ``enable_toggle`` at the three corners ran through, with the drift figures within
-0.2 ppm/C and the enable toggle's shortest half period within 0.0012 of the ``chgtol=1e-15`` runs.
-A drift run took 463 to 495 s against 631 to 688 s, eight runs at once. The benches that spend most
-of their time in range B or stopped (range, supply, startup, startup_ramp, bias_start) keep the
-50 ns step and ``chgtol=1e-15``, because a 20 ns step costs more there than it saves at the edges.
-The shield is not drawn.
+50.022% and a ratio 0.008% lower, in 20% less CPU time. In the CI run of a7cbbb7 every run of
+``freq_a`` (the three corners, their 3.0 V and 27 C runs and the 30 mismatch samples), ``drift``
+and ``enable_toggle`` ran through, with the drift figures within 0.2 ppm/C and the enable toggle's
+shortest half period within 0.0012 of the ``chgtol=1e-15`` runs of 89a56ef. A drift run took 491
+to 514 s against 624 to 631 s in the CI run of dbf6f28, eight runs at once in both. The benches
+that spend most of their time in range B or stopped (range, supply, startup, startup_ramp,
+bias_start) keep the 50 ns step and ``chgtol=1e-15``, because there a 20 ns step adds more time
+points between the edges than it saves at them.
 
 Run times
 ---------
@@ -248,7 +249,8 @@ machine. The figures are the wall time of each run, from its folder's file times
 The whole-circuit benches took 14506 s, 242 CPU-minutes, against 318 in the CI run of dbf6f28,
 the same circuit, before the runs were cut to what their measures need and the 20 ns step went into
 ``freq_a``, ``drift`` and ``enable_toggle``. ``.ci/run`` took 2263 s (37.7 minutes), 2164 s of it
-in the spec check. Eight runs were busy until 1500 s, after which the machine emptied: the runs
+in the spec check, and on commit d93ba63, which changed only a test helper and documents, 2140 s
+with the same figures. Eight runs were busy until 1500 s, after which the machine emptied: the runs
 start in the order of the rows that need them, so the slow-ramp run at ff_hot (587 s), whose rows
 are the project's own and come after the locked ones, started at 1576 s and ended the check. With
 no such tail the check would take about 1810 s, so 30 minutes on 8 cores needs the whole-circuit
