@@ -22,7 +22,9 @@ def read_columns(path, names, min_rows=2):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path} is not a waveform table: {error}") from None
-    if data.shape[0] < min_rows or data.shape[1] != 2 * len(names):
+    if data.shape[0] < min_rows:
+        raise MeasureError(f"{path} has {data.shape[0]} rows, {min_rows} needed")
+    if data.shape[1] != 2 * len(names):
         raise MeasureError(f"{path} has {data.shape[1]} columns, {2 * len(names)} expected")
     time = data[:, 0]
     for column in range(2, data.shape[1], 2):
@@ -151,12 +153,14 @@ def freq_a(folder, vdd, count=4):
 
 def period_after(rises, falls, switch):
     """One whole period after a range switch, from the edge that ends the cut phase to the next of its kind."""
-    marks = sorted([(t, True) for t in rises if t > switch] + [(t, False) for t in falls if t > switch])
-    if len(marks) < 3:
-        raise MeasureError(f"only {len(marks)} CLK edges after the range switch, 3 needed")
-    if marks[0][1] == marks[1][1] or marks[1][1] == marks[2][1]:
+    halves = half_periods(rises, falls, switch)
+    if len(halves) < 2:
+        count = np.count_nonzero(rises > switch) + np.count_nonzero(falls > switch)
+        raise MeasureError(f"only {count} CLK edges after the range switch, 3 needed")
+    (first, first_kind), (second, second_kind) = halves[:2]
+    if first_kind == second_kind:
         raise MeasureError("CLK edges after the range switch do not alternate")
-    return marks[2][0] - marks[0][0]
+    return first + second
 
 
 def split_by_level(time, control, vdd):

@@ -83,7 +83,7 @@ and cap bcs, 3.3 V, 85 C).
 
 The slow-ramp run ends at 1.06 ms, because at ss_cold ngspice stopped with 'timestep too small'
 at 1.062 ms in an earlier run (`doc/failures.rst`, open item ramp_crash). The model's edge deck
-now starts from the stopped circuit; on the final commit `signoff sim signoff/himosc.toml model`
+now starts from the stopped circuit; in the CI run of a7cbbb7 the model bench
 gives the same errors (0.075 / 0.119 / 0.063%) with no transient fallback.
 
 The timing capacitor, the charge cell and the comparator are drawn (layout/) and sign off on
