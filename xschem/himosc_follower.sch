@@ -7,42 +7,27 @@ E {}
 T {Threshold follower} -420 -640 0 0 0.4 0.4 {}
 T {Five-transistor OTA, PMOS input, 200 nA tail: fb is tied to out one level up,
 so that a bench can open the loop} -420 -600 0 0 0.25 0.25 {}
-T {tail: two PMOS units with cascodes, 100 nA each,
-each unit W/L=0.1 as two 10 um halves} -120 -640 0 0 0.2 0.2 {}
+T {tail: two PMOS units of 100 nA as two fingers,
+W/L=0.2 as two 10 um halves, and their cascode} -120 -640 0 0 0.2 0.2 {}
 T {24 um2 pair devices: offset under 1.5 mV rms} -120 -260 0 0 0.2 0.2 {}
 T {short NMOS load: its pole stays well above the output pole} -120 -70 0 0 0.2 0.2 {}
 T {0.55 pF MIM: dominant pole at the output, margin over 70 deg
 with the comparator gate load, and a stiff threshold against kickback} 360 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -440 0 0 {name=MT1B l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -440 0 0 {name=MT1B l=10u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l1 lab=mt1_mid}
 C {devices/lab_pin.sym} -20 -440 0 0 {name=l2 lab=pbias}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -540 0 0 {name=MT1A l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -540 0 0 {name=MT1A l=10u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l52 lab=VDD}
 C {devices/lab_pin.sym} -20 -540 0 0 {name=l53 lab=pbias}
 C {devices/lab_pin.sym} 20 -540 0 1 {name=l62 lab=VDD}
 C {devices/lab_pin.sym} 20 -510 0 1 {name=l63 lab=mt1_mid}
 C {devices/lab_pin.sym} 20 -440 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 -410 0 1 {name=l4 lab=t1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -340 0 0 {name=MC1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -340 0 0 {name=MC1 l=2u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l5 lab=t1}
 C {devices/lab_pin.sym} -20 -340 0 0 {name=l6 lab=pcasc}
 C {devices/lab_pin.sym} 20 -340 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 20 -310 0 1 {name=l8 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -440 0 0 {name=MT2B l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 -470 0 1 {name=l9 lab=mt2_mid}
-C {devices/lab_pin.sym} 180 -440 0 0 {name=l10 lab=pbias}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -540 0 0 {name=MT2A l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 -570 0 1 {name=l54 lab=VDD}
-C {devices/lab_pin.sym} 180 -540 0 0 {name=l55 lab=pbias}
-C {devices/lab_pin.sym} 220 -540 0 1 {name=l64 lab=VDD}
-C {devices/lab_pin.sym} 220 -510 0 1 {name=l65 lab=mt2_mid}
-C {devices/lab_pin.sym} 220 -440 0 1 {name=l11 lab=VDD}
-C {devices/lab_pin.sym} 220 -410 0 1 {name=l12 lab=t2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -340 0 0 {name=MC2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 -370 0 1 {name=l13 lab=t2}
-C {devices/lab_pin.sym} 180 -340 0 0 {name=l14 lab=pcasc}
-C {devices/lab_pin.sym} 220 -340 0 1 {name=l15 lab=VDD}
-C {devices/lab_pin.sym} 220 -310 0 1 {name=l16 lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=M1 l=4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l17 lab=tail}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l18 lab=in}
@@ -88,8 +73,8 @@ C {devices/lab_pin.sym} 420 180 0 1 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 420 210 0 1 {name=l42 lab=VSS}
 T {holds the tail below the inputs, so the pair is off} 460 170 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -380 -250 0 0 {name=p8 lab=stop}
-T {MK3 and MK4 make a local stopb. MK5 to MK8 hold the cascode sources t1 and t2
-and the inner nodes of the tail stacks at VDD while stopped, where they would
+T {MK3 and MK4 make a local stopb. MK5 and MK7 hold the cascode source t1
+and the inner node of the tail stack at VDD while stopped, where they would
 float between two off devices} 360 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 320 0 0 {name=MK3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 380 320 0 0 {name=l66 lab=stop}
@@ -106,18 +91,8 @@ C {devices/lab_pin.sym} 580 320 0 0 {name=l74 lab=stopb}
 C {devices/lab_pin.sym} 620 290 0 1 {name=l75 lab=VDD}
 C {devices/lab_pin.sym} 620 320 0 1 {name=l76 lab=VDD}
 C {devices/lab_pin.sym} 620 350 0 1 {name=l77 lab=t1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 420 0 0 {name=MK6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 580 420 0 0 {name=l78 lab=stopb}
-C {devices/lab_pin.sym} 620 390 0 1 {name=l79 lab=VDD}
-C {devices/lab_pin.sym} 620 420 0 1 {name=l80 lab=VDD}
-C {devices/lab_pin.sym} 620 450 0 1 {name=l81 lab=t2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 320 0 0 {name=MK7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 780 320 0 0 {name=l82 lab=stopb}
 C {devices/lab_pin.sym} 820 290 0 1 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 820 320 0 1 {name=l84 lab=VDD}
 C {devices/lab_pin.sym} 820 350 0 1 {name=l85 lab=mt1_mid}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 420 0 0 {name=MK8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 780 420 0 0 {name=l86 lab=stopb}
-C {devices/lab_pin.sym} 820 390 0 1 {name=l87 lab=VDD}
-C {devices/lab_pin.sym} 820 420 0 1 {name=l88 lab=VDD}
-C {devices/lab_pin.sym} 820 450 0 1 {name=l89 lab=mt2_mid}
