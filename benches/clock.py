@@ -228,6 +228,12 @@ def longest_run(time, mask):
 
 
 def supply(folder, vdd):
+    """Slow-ramp start-up, then the frequency change over the supply levels in each range, as %/V of the 3.0 V frequency."""
+    ramp = [f"ramp_{line}" for line in slow_ramp(os.path.join(folder, "supply_ramp.txt"))]
+    return ramp + supply_levels(folder)
+
+
+def supply_levels(folder):
     """Frequency change over the supply levels, in each range, as %/V of the 3.0 V frequency."""
     time, wave = read_columns(os.path.join(folder, "supply.txt"), ["clk", "supply", "range"])
     lines, worst = [], None
@@ -286,9 +292,9 @@ def startup(folder, vdd, tolerance=0.05):
     return lines + [fmt("osc_us", 1e6 * worst), fmt("min_period_ratio", shortest)]
 
 
-def startup_ramp(folder, vdd, tolerance=0.05):
+def slow_ramp(path, tolerance=0.05):
     """First good edge and shortest period on a slow supply ramp, at the ramp's own final level."""
-    time, wave = read_columns(os.path.join(folder, "startup_ramp_a.txt"), ["clk", "vdd"])
+    time, wave = read_columns(path, ["clk", "vdd"])
     final = wave["vdd"][-1]
     if not final > 0:
         raise MeasureError("the supply never rose")
@@ -344,7 +350,7 @@ def enable_toggle(folder, vdd, count=2):
 
 
 BENCHES = {"freq_a": freq_a, "range": range_figures, "drift": drift, "supply": supply, "startup": startup,
-           "enable_toggle": enable_toggle, "startup_ramp": startup_ramp}
+           "enable_toggle": enable_toggle}
 
 
 def main(argv):

@@ -5,6 +5,9 @@
 .csparam vhalf={vdd/2}
 vsupply vdd_src 0 {vdd}
 
+* Take steps of at most 20 ns at the default charge tolerance. A longer step taken as a comparator
+* trip begins can let Newton run away in the kit's MOS model (doc/cpu_time.rst).
+.option chgtol=1e-14
 .save v(CLK) v(RANGE)
 .control
 set num_threads=1
@@ -12,7 +15,7 @@ set num_threads=1
 * start-up budget are in, the later of which ends the third measured period
 delete all
 stop when time > 80u
-tran 50n 700u
+tran 50n 700u 0 20n
 let now = 80u
 while now < 200u
   let edge = 0

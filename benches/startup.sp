@@ -5,6 +5,9 @@
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
 .csparam vhalf={vdd/2}
 
+* Take steps of at most 20 ns at the default charge tolerance. A longer step taken as a comparator
+* trip begins can let Newton run away in the kit's MOS model (doc/cpu_time.rst).
+.option chgtol=1e-14
 .save v(CLK) v(VDD) v(xdut.vcap) v(xdut.pbias) v(xdut.vth) v(xdut.vtl)
 .control
 set num_threads=1
@@ -16,7 +19,7 @@ while range_high < 2
   alter vrange_ctl dc = $&range_high
   delete all
   stop when time > 60u
-  tran 50n 500u
+  tran 50n 500u 0 20n
   let now = 60u
   while now < 480u
     let edge = 0

@@ -1,21 +1,40 @@
-* supply: clock at 2.7, 3.0 and 3.3 V in both ranges, one run
+* supply: power-up on a slow supply ramp, then the clock at 2.7, 3.0 and 3.3 V in both ranges
 
 .include fixture.inc
-.param vdd=3.0 vref=1.2
-
-* battery rail from the corner's supply: steps through 1 ohm into 1 uF, a 1 us time constant
+.param vdd=3.0 vref=1.2 en_delay=-1u
 .csparam vhalf={vdd/2}
-vsupply vdd_src 0 dc {vdd}
+
+* battery rail: a 1 ms ramp from 0 V to the corner's supply (vramp), then steps through 1 ohm
+* into 1 uF, a 1 us time constant (vsupply)
+vsupply vdd_base 0 dc {vdd}
+vramp vdd_src vdd_base pwl(0 {-vdd} 1m 0)
 csupply VDD 0 1u
 
 .save v(CLK) v(VDD) v(RANGE)
 .control
 set num_threads=1
+
+* power up with EN tied to VDD: hold a 0.2 us step through the quiet ramp and run about six
+* periods past its end, where the slow-ramp figures take their settled period
+* At ss_cold ngspice stops with 'timestep too small' at a comparator trip at 1.062 ms, so the
+* run ends before it.
+tran 0.2u 1.06m
+wrdata supply_ramp.txt v(CLK) v(VDD)
+
+* restart from the stopped circuit at the corner's supply, with EN rising at 2 us
+alterparam en_delay=2u
+reset
+alter @vramp[pwl] = [ 0 0 1 0 ]
+
+* Take steps of at most 20 ns at the default charge tolerance. A longer step taken as a comparator
+* trip begins can let Newton run away in the kit's MOS model (doc/cpu_time.rst).
+option chgtol=1e-14
+
 * range A from the corner's own supply through 2.7, 3.0 and 3.3 V, then range B at 3.3, 3.0 and 2.7 V
 * start once two range A periods past the 50 us start-up budget are in, checked every 2 us
 delete all
 stop when time > 70u
-tran 50n 1400u
+tran 50n 1400u 0 20n
 let now = 70u
 while now < 200u
   let rise3 = 0

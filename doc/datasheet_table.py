@@ -274,7 +274,7 @@ FURTHER = [
     ("startup", "osc_a_us", "us", "start-up after a 10 us supply ramp, range A"),
     ("startup", "osc_b_us", "us", "start-up after a 10 us supply ramp, range B"),
     ("enable_toggle", "restart_us", "us", "first rising CLK edge after EN rises again"),
-    ("startup_ramp", "vdd_first_rise_v", "V", "VDD at the first rising CLK edge on a 1 ms ramp"),
+    ("supply", "ramp_vdd_first_rise_v", "V", "VDD at the first rising CLK edge on a 1 ms ramp"),
 ]
 
 

@@ -208,8 +208,8 @@ simulated nothing.
      - medium
      - Start the timer from a supply detector that does not use the reference, holding it
        discharged until VDD passes about 2.3 V.
-     - ``startup_ramp`` (1 ms ramp to 2.7 V, rows ``ramp_start_period`` and ``ramp_startup``) at
-       every corner; the 10 ms ramp on the detector alone
+     - the slow-ramp run of ``supply`` (1 ms ramp to the corner's supply, rows ``ramp_start_period``
+       and ``ramp_startup``) at every corner; the 10 ms ramp on the detector alone
      - done; the release level spreads from 1.75 V (ff_hot) to 2.57 V (ss_cold), listed as
        ``startup_slow_ramp``
    * - 21

@@ -216,7 +216,7 @@ def test_supply_worse_range(tmp_path, worse):
 
     levels = [(0, 3.0, 0), (150e-6, 2.7, 0), (250e-6, 3.3, 0), (350e-6, 3.3, 1), (600e-6, 3.0, 1), (850e-6, 2.7, 1)]
     write_supply(tmp_path, grid(1200e-6, 2e-9), levels, period_of)
-    values = dict(line.split(" = ") for line in clock.supply(str(tmp_path), VDD))
+    values = dict(line.split(" = ") for line in clock.supply_levels(str(tmp_path)))
     assert float(values["sens_pct_per_v"]) == pytest.approx(2.0, rel=0.05)
     assert float(values[f"sens_{worse}_pct_per_v"]) == pytest.approx(2.0, rel=0.05)
 
@@ -229,7 +229,7 @@ def test_supply_skips_start_at_own_level(tmp_path):
     levels = [(0, 3.0, 0), (74e-6, 2.7, 0), (140e-6, 3.0, 0), (205e-6, 3.3, 0), (270e-6, 3.3, 1),
               (480e-6, 3.0, 1), (690e-6, 2.7, 1)]
     write_supply(tmp_path, grid(900e-6, 2e-9), levels, period_of)
-    values = dict(line.split(" = ") for line in clock.supply(str(tmp_path), VDD))
+    values = dict(line.split(" = ") for line in clock.supply_levels(str(tmp_path)))
     assert float(values["freq_a_30_hz"]) == pytest.approx(100e3, rel=1e-3)
     assert float(values["sens_pct_per_v"]) == pytest.approx(0.0, abs=0.05)
 
@@ -385,11 +385,11 @@ def ramp_case(tmp_path, clk_start, runt=False):
     if runt:
         # cut the first high phase, which makes the first period 4 us long
         clk[(time >= clk_start + 2e-6) & (time < clk_start + 4e-6)] = 0.0
-    write(tmp_path / "startup_ramp_a.txt", time, clk, vdd)
-    return dict(line.split(" = ") for line in clock.startup_ramp(str(tmp_path), 3.0))
+    write(tmp_path / "supply_ramp.txt", time, clk, vdd)
+    return dict(line.split(" = ") for line in clock.slow_ramp(str(tmp_path / "supply_ramp.txt")))
 
 
-def test_startup_ramp_known(tmp_path):
+def test_slow_ramp_known(tmp_path):
     values = ramp_case(tmp_path, 1.03e-3)
     assert float(values["osc_us"]) == pytest.approx(1040, abs=0.5)
     assert float(values["supply_up_us"]) == pytest.approx(999, abs=1)
@@ -397,19 +397,31 @@ def test_startup_ramp_known(tmp_path):
     assert float(values["min_period_ratio"]) == pytest.approx(1.0, abs=0.01)
 
 
-def test_startup_ramp_start_on_the_ramp(tmp_path):
+def test_slow_ramp_start_on_the_ramp(tmp_path):
     values = ramp_case(tmp_path, 0.8e-3)
     assert float(values["vdd_first_rise_v"]) == pytest.approx(2.16, abs=0.01)
     assert float(values["osc_us"]) < 1000
 
 
-def test_startup_ramp_runt_is_caught(tmp_path):
+def test_slow_ramp_runt_is_caught(tmp_path):
     values = ramp_case(tmp_path, 1.03e-3, runt=True)
     assert float(values["min_period_ratio"]) < 0.9
 
 
-def test_startup_ramp_dead_clock(tmp_path):
+def test_slow_ramp_dead_clock(tmp_path):
     time = grid(1.2e-3, 20e-9)
-    write(tmp_path / "startup_ramp_a.txt", time, np.zeros_like(time), np.minimum(time / 1e-3, 1.0) * 2.7)
+    write(tmp_path / "supply_ramp.txt", time, np.zeros_like(time), np.minimum(time / 1e-3, 1.0) * 2.7)
     with pytest.raises(clock.MeasureError, match="rising CLK edges"):
-        clock.startup_ramp(str(tmp_path), 3.0)
+        clock.slow_ramp(str(tmp_path / "supply_ramp.txt"))
+
+
+# supply bench: the slow-ramp figures come first, named apart from the level figures
+def test_supply_reports_ramp_and_levels(tmp_path):
+    ramp_case(tmp_path, 1.03e-3)
+    levels = [(0, 3.0, 0), (150e-6, 2.7, 0), (250e-6, 3.3, 0), (350e-6, 3.3, 1), (600e-6, 3.0, 1), (850e-6, 2.7, 1)]
+    write_supply(tmp_path, grid(1200e-6, 2e-9), levels, lambda k, level, high: 40e-6 if high else 10e-6)
+    lines = clock.supply(str(tmp_path), VDD)
+    names = [line.split(" = ")[0] for line in lines]
+    assert names[:4] == ["ramp_osc_us", "ramp_supply_up_us", "ramp_vdd_first_rise_v", "ramp_min_period_ratio"]
+    assert float(dict(line.split(" = ") for line in lines)["ramp_osc_us"]) == pytest.approx(1040, abs=0.5)
+    assert "sens_pct_per_v" in names
