@@ -59,9 +59,15 @@ plots:
 	@test -n "$(COMMIT)" || { echo "give the run's commit: make plots RUN=$(RUN) COMMIT=..."; exit 1; }
 	python3 doc/plots.py $(RUN) $(COMMIT) $(PLOT_FLAGS)
 
-# range A frequency at typical
-freq: netlists
-	signoff sim signoff/himosc.toml freq_a --corner tt
+# range A frequency at typical, one run without the mismatch samples
+# signoff sim exits non-zero on any missed row, the listed bias ripple too, so its status is not
+# taken here: make check judges the rows, and this target fails only when no frequency came out.
+freq: netlists layouts
+	@mkdir -p build
+	signoff sim signoff/himosc.toml freq_a --corner tt --samples 0 --at vdd=3.0 --at temp=27 --out build/signoff/freq | tee build/freq.log
+	@grep -q "freq_hz=" build/freq.log || { echo "freq_a gave no range A frequency (build/freq.log)"; exit 1; }
+	@echo "range A at tt: $$(grep -o 'freq_hz=[0-9.e+]*' build/freq.log | head -1 | cut -d= -f2) Hz," \
+	  "extracted: $$(awk -F'"' '/^name =/ {cell = $$2} /^layout =/ {print cell}' signoff/himosc.toml | xargs), other leaves schematic"
 
 # block benches and freq_a at the crossed corners, read by hand and outside CI
 CROSSED := ss_res_bcs,ff_res_wcs,ss_cold_high,ff_hot_low
@@ -72,24 +78,25 @@ crossed: netlists
 
 # model records outside CI, written up in doc/model.rst
 MODEL_CORNERS := tt ss_cold ff_hot
+comma := ,
 SWEEP_TEMPS := -20,-15,-10,-5,0,5,10,15,20,25,30,35,40,45,50,55,60,65,70,75,80,85
 
-# frequency against temperature from the model's parameters alone, both ranges
+# frequency against temperature from the model's parameters alone, both ranges, all corners in
+# one run; MODEL_JOBS sets signoff's workers (make model-sweep MODEL_JOBS=8 on an idle 8-core machine)
+MODEL_JOBS ?= 2
 model-sweep: netlists layouts
-	@for corner in $(MODEL_CORNERS); do \
-	  signoff sim signoff/himosc.toml model_params --corner $$corner --samples 0 --at temp=$(SWEEP_TEMPS) -j 2 --out build/model/sweep_$$corner || exit 1; \
-	done
-	python3 -m model.records sweep build/model/sweep.csv $(MODEL_CORNERS:%=build/model/sweep_%)
+	signoff sim signoff/himosc.toml model_params --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --samples 0 --at temp=$(SWEEP_TEMPS) -j $(MODEL_JOBS) --out build/model/sweep
+	python3 -m model.records sweep build/model/sweep.csv build/model/sweep
 
 # 1000 draws from ten fixed-seed mismatch samples of the block benches, at typical and moved to the slow and fast corners at 3.0 V, 27 C
 model-yield: netlists layouts
-	signoff sim signoff/himosc.toml model_params --corner tt --samples 10 -j 2 --out build/model/yield_samples
-	signoff sim signoff/himosc.toml model_params --corner ss_cold,ff_hot --samples 0 --at vdd=3.0 --at temp=27 -j 2 --out build/model/yield_corners
+	signoff sim signoff/himosc.toml model_params --corner tt --samples 10 -j $(MODEL_JOBS) --out build/model/yield_samples
+	signoff sim signoff/himosc.toml model_params --corner ss_cold,ff_hot --samples 0 --at vdd=3.0 --at temp=27 -j $(MODEL_JOBS) --out build/model/yield_corners
 	python3 -m model.records yield build/model/yield_samples build/model/yield_corners
 
 # period and long-term jitter estimates from .noise
 model-jitter: netlists layouts
-	signoff sim signoff/himosc.toml model_noise --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/model/jitter
+	signoff sim signoff/himosc.toml model_noise --corner tt,ss_cold,ff_hot --samples 0 -j $(MODEL_JOBS) --out build/model/jitter
 
 # unit tests of the project's own measurement code
 test:

@@ -161,7 +161,7 @@ and no period is more than 1% shorter than the settled one. A settled clock is r
 at once and the phase in progress finishes at the new current, so no CLK phase is more than 1%
 shorter than the range A half period. When
 EN falls, the high phase in progress finishes, CLK stays low and the reference is turned off. When
-EN rises again, the hold-off runs again before the first edge, which comes about 37 us later at
+EN rises again, the hold-off runs again before the first edge, which comes about 40 us later at
 typical.
 
 Results

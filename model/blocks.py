@@ -18,17 +18,26 @@ START_BELOW_V = 0.06
 # model_edges starts stopped, is released, and drives vcap once the reference has settled
 RELEASE_S = 1e-6
 RELEASE_EDGE_S = 100e-9
-DRIVE_START_S = 90e-6
-HOLD_END_S = DRIVE_START_S - 0.5e-6
+FIRST_DRIVE_S = 90e-6
+FLAT_S = 0.5e-6
 
 # The reference settles with a time constant of about 7 us at ss_cold and -20 C. A held source
 # current still moving by 5e-5 over the last 10 us would be 7e-5 from its end, which shifts the
-# loads' charge on vcap by about 0.5%.
+# loads' charge on vcap by about 0.5%. The hold is checked every 10 us from 90 us on and ends
+# at the first check that passes, or at the sixth. The deck's own check passes below 90% of the
+# limit, because its measure ends its early span on the next time step and the bench's check
+# averages the saved samples, and the two differ by a few parts in 1e7.
 SETTLE_SPAN_S = 10e-6
 SETTLE_LIMIT = 5e-5
+SETTLE_GATE = 0.9 * SETTLE_LIMIT
+SETTLE_CHECKS = 6
 
 
 class SimulationError(Exception):
+    pass
+
+
+class FallbackError(SimulationError):
     pass
 
 
@@ -85,13 +94,14 @@ def run(setting, name, body, control):
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     with open(os.path.join(folder, f"{name}.log"), encoding="utf-8", errors="replace") as log:
         text = log.read()
+    if "transient fallback" in text.lower() or "Transient op started" in text:
+        raise FallbackError(f"{name}: the operating point needed the transient fallback")
+
     # a measure that fails inside a stepped run is expected, every other error is not
     errors = [line for line in text.splitlines()
               if re.match(r"\s*Error", line) and not re.match(r"\s*Error: measure", line)]
     if result.returncode != 0 or errors or re.search(r"aborted|Simulation interrupted due to error|[Tt]imestep too small", text):
         raise SimulationError(f"ngspice failed on {name} (see {folder}/{name}.log)")
-    if "transient fallback" in text.lower() or "Transient op started" in text:
-        raise SimulationError(f"{name}: the operating point needed the transient fallback")
     return folder
 
 
@@ -285,6 +295,64 @@ def local_capacitance(cap, level):
     return float(np.mean(cap["local_f"][band]))
 
 
+def settle_control(drive_run):
+    """Control lines that hold vcap until the held source current settles, then drive it for a time."""
+    last_drive = FIRST_DRIVE_S + (SETTLE_CHECKS - 1) * SETTLE_SPAN_S
+    return f"""
+* Pause at each check and compare the held source current over the last {1e6 * FLAT_S:g} us with the
+* same span {1e6 * SETTLE_SPAN_S:g} us before. Each pause is on time > X after the last one is deleted,
+* because a pause on time = X can be stepped over. A failed measure leaves its vector at zero,
+* which reads as not settled.
+set check_time = "{FIRST_DRIVE_S:.4e}"
+stop when time > $check_time
+tran 10n {last_drive + drive_run + 1e-6:.6e} 0 50n
+let check = 0
+while check < {SETTLE_CHECKS}
+  if check > 0
+    let next = now + {SETTLE_SPAN_S:.4e}
+    set next = "$&next"
+    delete all
+    stop when time > $next
+    resume
+  end
+  let now = time[length(time) - 1]
+  let late_from = now - {FLAT_S:.4e}
+  let early_from = late_from - {SETTLE_SPAN_S:.4e}
+  let early_to = now - {SETTLE_SPAN_S:.4e}
+  set now = "$&now"
+  set late_from = "$&late_from"
+  set early_from = "$&early_from"
+  set early_to = "$&early_to"
+  let held_late = 0
+  let held_early = 0
+  meas tran held_late avg i(vamp) from=$late_from to=$now
+  meas tran held_early avg i(vamp) from=$early_from to=$early_to
+  let drift = (abs(held_late - held_early) + 1e-30) / (abs(held_early) + 1e-30)
+  print check drift
+  if drift < {SETTLE_GATE:g}
+    break
+  end
+  let check = check + 1
+end
+
+* open the hold switch, and stop once the cycle is in
+alter vstart_control dc = 0
+let end_at = now + {drive_run:.6e}
+set end_at = "$&end_at"
+delete all
+stop when time > $end_at
+resume
+"""
+
+
+def switched(time, control, rising):
+    """Time of the last sample before a 0 to 1 control source first changes state."""
+    changed = np.flatnonzero(control > 0.5 if rising else control < 0.5)
+    if not len(changed) or changed[0] == 0:
+        raise SimulationError(f"the control never {'rises' if rising else 'falls'} after the first sample")
+    return float(time[changed[0] - 1])
+
+
 def edges_and_injection(setting, dc, cap, range_b=False):
     """Comparator delays at the loop's slopes, the turn-around charge at each edge and the load on vcap.
 
@@ -299,7 +367,7 @@ def edges_and_injection(setting, dc, cap, range_b=False):
     half = setting.vdd / 2
     # the run ends once vcap is back above V_TL, with a margin of half the first-order period
     ramp = charge_between(cap, vtl, vth) / dc["isrc_a"]
-    stop = DRIVE_START_S + 2.6 * ramp + 2e-6
+    drive_run = 2.6 * ramp + 2e-6
     cw_vcap = vcap_wiring()
     body = core(setting, range_b, released(setting.vdd, RELEASE_S)) + f"""
 .include {ROOT}/spice/himosc_well.spice
@@ -309,29 +377,44 @@ cclk_load CLK 0 50f
 
 * Hold the drive at its start level until the reference has settled. The operating point is the
 * stopped circuit, because the running one converged only through the transient fallback at some
-* temperatures and mismatch draws, and once into another state of the reference.
+* temperatures and mismatch draws, and once into another state of the reference. The control
+* section opens the hold switch. The drive current runs into the closed switch from the release
+* on, because gating it by a node voltage slowed the run more than tenfold.
 vstart_level start_level 0 {start:.6f}
-vstart_control start_control 0 pwl(0 1 {HOLD_END_S:.4e} 1 {HOLD_END_S + 50e-9:.4e} 0)
+vstart_control start_control 0 1
 sstart drive start_level start_control 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
 xdrive_cap drive 0 himosc_tcap
 xdrive_well drive 0 himosc_well
 {chr(10).join(cw_vcap).replace(" vcap ", " drive ")}
-bdrive 0 drive i = (time > {DRIVE_START_S:.4e}) * ({dc["isrc_a"]:.6e} * (1 + tanh((v(q) - {half}) / 0.05)) / 2 - {dc["isnk_a"]:.6e} * (1 - tanh((v(q) - {half}) / 0.05)) / 2)
+bdrive 0 drive i = (time > {RELEASE_S:.4e}) * ({dc["isrc_a"]:.6e} * (1 + tanh((v(q) - {half}) / 0.05)) / 2 - {dc["isnk_a"]:.6e} * (1 - tanh((v(q) - {half}) / 0.05)) / 2)
 edrive drive_buffer 0 drive 0 1
 vamp drive_buffer vcap 0
 """
-    control = f"""
-tran 10n {stop:.6e} 0 50n
-wrdata edges.txt v(vcap) v(vth) v(vtl) v(q) i(vamp)
-"""
-    folder = run(setting, "model_edges_" + ("b" if range_b else "a"), body, control)
-    time, (vcap, vth_t, vtl_t, q, drive) = read_table(folder, "edges.txt", 5)
+    control = settle_control(drive_run) + "\nwrdata edges.txt v(vcap) v(vth) v(vtl) v(q) i(vamp) v(start_control)\n"
+    name = "model_edges_" + ("b" if range_b else "a")
+
+    # Newton from zero solved the stopped circuit only through the transient fallback at ss_cold
+    # in range A from 45 to 75 C, where many comparator nodes are held by leakage alone, and
+    # which guess succeeds moves from point to point. Try each, in a fixed order.
+    guesses = [f".nodeset v(vcap)={start:.6f} v(drive)={start:.6f}", "",
+               f".nodeset v(vcap)={start:.6f} v(drive)={start:.6f} v(q)=0 v(qb)={setting.vdd}"]
+    for number, guess in enumerate(guesses, 1):
+        try:
+            folder = run(setting, name, body + guess + "\n", control)
+            break
+        except FallbackError:
+            if number == len(guesses):
+                raise
+            print(f"model: {name} needed the transient fallback with start guess {number} of {len(guesses)}", flush=True)
+    time, (vcap, vth_t, vtl_t, q, drive, hold) = read_table(folder, "edges.txt", 6)
     delivered = -drive
     isrc, isnk = dc["isrc_a"], dc["isnk_a"]
+    drive_start = switched(time, hold, False)
+    hold_end = drive_start - FLAT_S
 
     # events of one cycle: up through V_TL and V_TH, q falls, down through V_TH and V_TL, q rises, up through V_TL
-    up_low = crossing(time, vcap - vtl_t, 0.0, True, after=DRIVE_START_S)
+    up_low = crossing(time, vcap - vtl_t, 0.0, True, after=drive_start)
     up_high = crossing(time, vcap - vth_t, 0.0, True, after=up_low)
     trip_h = crossing(time, vcap - vth_t, dc["vos_h_v"], True, after=up_low)
     fall = crossing(time, q, half, False, after=up_low)
@@ -342,16 +425,16 @@ wrdata edges.txt v(vcap) v(vth) v(vtl) v(q) i(vamp)
     up_again = crossing(time, vcap - vtl_t, 0.0, True, after=rise)
 
     # the start flat checks the source current of the DC bench
-    source_flat = float(np.mean(delivered[(time > HOLD_END_S) & (time < DRIVE_START_S)]))
+    source_flat = float(np.mean(delivered[(time > hold_end) & (time < drive_start)]))
     if abs(source_flat / isrc - 1) > 0.01:
         raise SimulationError(f"source current {source_flat:.4g} A on the start flat, {isrc:.4g} A in the DC bench")
 
     # check that the reference has settled before the drive starts
-    earlier = (time > HOLD_END_S - SETTLE_SPAN_S) & (time < DRIVE_START_S - SETTLE_SPAN_S)
+    earlier = (time > hold_end - SETTLE_SPAN_S) & (time < drive_start - SETTLE_SPAN_S)
     drift = source_flat / float(np.mean(delivered[earlier])) - 1
     if abs(drift) > SETTLE_LIMIT:
         raise SimulationError(f"held source current still moved by {drift:.2e} over the last "
-                              f"{1e6 * SETTLE_SPAN_S:g} us before the drive started")
+                              f"{1e6 * SETTLE_SPAN_S:g} us before the drive started at {1e6 * drive_start:.1f} us")
 
     # charge that the loads on vcap take over the window on each ramp, kicks included
     window_up = isrc * (up_high - up_low) - integral(time, delivered, up_low, up_high)

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model import Corner, ParameterError, charge_time, discharge_time, load, parse, period  # noqa: E402
-from model.blocks import SimulationError, crossing, integral, read_table, settled_frequency  # noqa: E402
+from model.blocks import SimulationError, crossing, integral, read_table, settled_frequency, switched  # noqa: E402
 from model.noise import charge_error  # noqa: E402
 from model.params import check, write  # noqa: E402
 
@@ -85,6 +85,16 @@ def test_crossing_is_interpolated_and_directed():
     assert crossing(time, value, 0.25, True, after=1.0) == pytest.approx(2.25)
     with pytest.raises(SimulationError):
         crossing(time, value, 2.0, True)
+
+
+def test_switched_takes_the_last_sample_before_the_step():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert switched(time, np.array([1.0, 1.0, 0.0, 0.0]), False) == pytest.approx(1.0)
+    assert switched(time, np.array([0.0, 0.0, 0.0, 1.0]), True) == pytest.approx(2.0)
+    with pytest.raises(SimulationError, match="never rises"):
+        switched(time, np.zeros(4), True)
+    with pytest.raises(SimulationError, match="never falls"):
+        switched(time, np.array([0.0, 1.0, 1.0, 1.0]), False)
 
 
 def test_integral_takes_partial_intervals():
