@@ -144,9 +144,9 @@ built and runs in CI, and *pending* where it is listed in ``signoff/pending``.
      - The n-well junction of the PMOS part is in neither the models nor the extraction.
      - medium
      - A fixed 0.23 pF estimate, sized from the drawn 35.7 x 78.4 um well with the kit's deep
-       n-well outer junction, sits beside the capacitor in ``himosc_core`` (``himosc_well``), so
-       that the drawn cell stays equal to its layout. The junction model itself stopped the
-       whole-circuit operating point at 85 C, so it is a fixed capacitor.
+       n-well outer junction, sits beside the core in ``himosc`` (``himosc_well``), so that the
+       drawn cell and the drawn core stay equal to their layouts. The junction model itself
+       stopped the whole-circuit operating point at 85 C, so it is a fixed capacitor.
      - ``tcap_cv`` prints the junction's own figure beside the estimate; ``freq_a_typ`` and
        ``drift`` include it
      - done
@@ -310,9 +310,9 @@ rough, and simulated nothing.
    * - 28
      - The well junction estimates might be lost when the core is extracted.
      - low
-     - None needed: only the drawn leaves are extracted, and the hand-written himosc_core that
-       instantiates them keeps the three estimates (read in the netlist of a freq_a run).
-     - ``freq_a`` run netlist
+     - None needed: the three estimates sit in the hand-written himosc, above the core, so an
+       extraction of the core or of its cells leaves them in place.
+     - expanded netlist of the whole circuit (ngspice ``listing expand``)
      - checked
 
 Checked and found sound: the detector's current (none after release or while stopped, about

@@ -40,7 +40,7 @@ current, capacitance or delay that is not positive, or V_TL not below V_TH.
      - thresholds as vcap crosses them, each the mean of its rising and falling crossing
      - ``model_edges``
    * - ``ceff_f``
-     - window charge of the capacitor, its well estimate and the core's vcap wiring
+     - window charge of the capacitor and its well estimate
        (``model_tcap``), plus the loads on vcap over the window, over the window
      - ``model_tcap``, ``model_edges``
    * - ``cth_f``, ``ctl_f``
@@ -72,8 +72,8 @@ netlists, as in the whole-circuit benches.
    10 uV steps, because mismatch moves it by several mV.
 
 ``model_tcap``
-   The timing capacitor, its well estimate and the core's 40 fF vcap wiring on a 10 kV/s ramp,
-   as in ``tcap_cv``, at the corner's temperature.
+   The timing capacitor and its well estimate on a 10 kV/s ramp, as in ``tcap_cv``, at the
+   corner's temperature.
 
 ``model_edges``
    The reference, thresholds, comparators, latch and charge cell, with the wiring estimates of

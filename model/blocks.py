@@ -258,21 +258,13 @@ def read_table_op(folder):
 RAMP_V_PER_S = 1e4
 
 
-def vcap_wiring():
-    """The core's wiring estimate on vcap."""
-    return [line for line in wiring(os.path.join(ROOT, "spice", "himosc_core.spice")).splitlines()
-            if line.split()[1] == "vcap"]
-
-
 def capacitor(setting):
-    """Charge of the timing capacitor, its well and the core's vcap wiring against voltage, from a slow ramp."""
-    cw_vcap = vcap_wiring()
+    """Charge of the timing capacitor and its well against voltage, from a slow ramp."""
     body = f"""
 .include {ROOT}/spice/himosc_well.spice
 vramp vcap 0 pwl(0 0 100u 1)
 xdut vcap 0 himosc_tcap
 xwell vcap 0 himosc_well
-{chr(10).join(cw_vcap)}
 """
     control = """
 tran 0.1u 100u 0 0.1u
@@ -356,7 +348,7 @@ def switched(time, control, rising):
 def edges_and_injection(setting, dc, cap, range_b=False):
     """Comparator delays at the loop's slopes, the turn-around charge at each edge and the load on vcap.
 
-    vcap follows a drive node that holds a copy of the timing capacitor with its well and wiring,
+    vcap follows a drive node that holds a copy of the timing capacitor with its well,
     charged by the DC bench's source current while q is high and discharged by its sink current
     while q is low, so that vcap turns round at each q edge and crosses the thresholds at the
     loop's own slopes. The charge cell, the comparators, the thresholds and the latch are the
@@ -368,7 +360,6 @@ def edges_and_injection(setting, dc, cap, range_b=False):
     # the run ends once vcap is back above V_TL, with a margin of half the first-order period
     ramp = charge_between(cap, vtl, vth) / dc["isrc_a"]
     drive_run = 2.6 * ramp + 2e-6
-    cw_vcap = vcap_wiring()
     body = core(setting, range_b, released(setting.vdd, RELEASE_S)) + f"""
 .include {ROOT}/spice/himosc_well.spice
 xlatch S R enb rst q qb CLK VDD 0 himosc_latch
@@ -386,7 +377,6 @@ sstart drive start_level start_control 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
 xdrive_cap drive 0 himosc_tcap
 xdrive_well drive 0 himosc_well
-{chr(10).join(cw_vcap).replace(" vcap ", " drive ")}
 bdrive 0 drive i = (time > {RELEASE_S:.4e}) * ({dc["isrc_a"]:.6e} * (1 + tanh((v(q) - {half}) / 0.05)) / 2 - {dc["isnk_a"]:.6e} * (1 - tanh((v(q) - {half}) / 0.05)) / 2)
 edrive drive_buffer 0 drive 0 1
 vamp drive_buffer vcap 0

@@ -1,6 +1,8 @@
 * himosc
 
 .include himosc_core.spice
+.include himosc_well.spice
+.include himosc_comparator_well.spice
 
 .subckt himosc VREF EN RANGE CLK VDD VSS
 
@@ -14,8 +16,14 @@ xfth vth_tap vth vth pbias pcasc stop VDD VSS himosc_follower
 xftl vtl_tap vtl vtl pbias pcasc stop VDD VSS himosc_follower
 
 * timing loop
-xcore vcap vth vtl S R q qb pbias pcasc nbias ncasc rng rngb stop stopb VDD VSS himosc_core
+xcore vcap vth vtl S R q qb pbias pcasc nbias ncasc rng rngb stop stopb tail_h tail_l VDD VSS himosc_core
 xlatch S R enb rst q qb CLK VDD VSS himosc_latch
+
+* n-well junctions of the timing capacitor and the comparator input pairs, which the layout
+* extraction does not contain
+xwell vcap VSS himosc_well
+xwell_h tail_h VSS himosc_comparator_well
+xwell_l tail_l VSS himosc_comparator_well
 
 * wiring estimates between blocks
 cw_vth_tap vth_tap VSS 10f
