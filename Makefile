@@ -5,6 +5,7 @@ LEAVES := himosc_ctrl himosc_bias himosc_ladder himosc_follower \
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 DRAWN := himosc_tcap himosc_comparator himosc_charge
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+CORE := build/gds/himosc_core.gds
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --preinit 'set top_is_subckt 1; set undo_type memory'
@@ -17,7 +18,7 @@ all: netlists layouts freq
 
 netlists: $(NETLISTS)
 
-layouts: $(LAYOUTS)
+layouts: $(LAYOUTS) $(CORE)
 
 # netlist one leaf; xschem needs a .xschem folder in HOME
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -38,16 +39,18 @@ build/gds/%.gds: layout/%.tcl
 ROWS := himosc_comparator himosc_charge
 $(ROWS:%=build/gds/%.gds): layout/rows.tcl
 
+# the core places the drawn cells from their GDS files
+$(CORE): $(LAYOUTS)
+
 # own checks of LU.b and the wide-metal spacing rules
-rules: $(LAYOUTS)
-	@for gds in $(LAYOUTS); do \
+rules: $(LAYOUTS) $(CORE)
+	@for gds in $(LAYOUTS) $(CORE); do \
 	  python3 layout/rules.py latchup $$gds && python3 layout/rules.py wide-spacing $$gds || exit 1; \
 	done
 
-# layout pictures in doc/, from the drawn cells
-pictures: $(LAYOUTS)
-	@for cell in $(DRAWN); do python3 layout/plot_layout.py cell build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
-	python3 layout/plot_layout.py core $(LAYOUTS) doc/himosc_core_layout.png
+# layout pictures in doc/, from the drawn cells and the core
+pictures: $(LAYOUTS) $(CORE)
+	@for cell in $(DRAWN) himosc_core; do python3 layout/plot_layout.py cell build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # datasheet table and plots from a signoff run folder, with the commit that the run was made on
 RUN ?= build/signoff/himosc

@@ -7,7 +7,6 @@ import klayout.db as db
 import klayout.lay as lay
 
 WIDTH, HEIGHT = 900, 600
-GAP_UM = 10.0
 
 
 def render(layout, cell_index, path):
@@ -37,30 +36,11 @@ def cell_picture(gds, png):
     render(layout, layout.top_cell().cell_index(), png)
 
 
-def core_picture(gds_files, png):
-    """Place the drawn cells of the core side by side, in the given order, and picture them."""
-    core = db.Layout()
-    core.dbu = 0.001
-    top = core.create_cell("himosc_core_cells")
-    x = 0.0
-    for gds in gds_files:
-        layout = read(gds)
-        source = layout.top_cell()
-        target = core.create_cell(source.name)
-        target.copy_tree(source)
-        box = target.dbbox()
-        top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        x += box.width() + GAP_UM
-    render(core, top.cell_index(), png)
-
-
 def main(argv):
-    if len(argv) >= 4 and argv[1] == "cell":
+    if len(argv) == 4 and argv[1] == "cell":
         cell_picture(argv[2], argv[3])
-    elif len(argv) >= 4 and argv[1] == "core":
-        core_picture(argv[2:-1], argv[-1])
     else:
-        print("usage: plot_layout.py cell GDS PNG | core GDS... PNG", file=sys.stderr)
+        print("usage: plot_layout.py cell GDS PNG", file=sys.stderr)
         return 2
     return 0
 

@@ -1,0 +1,201 @@
+# himosc_core layout
+drc off
+snap internal
+
+# The cells keep their own GDS: readonly writes them back unchanged.
+gds readonly true
+foreach cell {himosc_tcap himosc_charge himosc_comparator} {
+  gds read ../$cell.gds
+}
+
+# instances: orientation and the block position of their own origin (um), the block's size, and
+# the vcap branch's place in the 1 um gap between the comparators and the charge cell
+# The comparators are mirror images about the vcap trunk, their input rows facing it. The
+# charge cell's vcap track lies on the trunk, and the capacitor sits under the charge cell with
+# its vcap bus at the gap between the columns. Room for the trim array is left to its right.
+set inst(tcap) {himosc_tcap 270 151.29 6.12}
+set inst(charge) {himosc_charge {} 159.78 51.4}
+set inst(cmph) {himosc_comparator {} 22 135.35}
+set inst(cmpl) {himosc_comparator v 22 135.05}
+set width 305.94
+set height 270.4
+set gap 110.15
+
+proc rect {layer x0 y0 x1 y1} {
+  box values ${x0}um ${y0}um ${x1}um ${y1}um
+  paint $layer
+}
+
+# map a point of an instance into the block
+proc at {name x y} {
+  lassign $::inst($name) cell orient dx dy
+  switch -- $orient {
+    v { return [list [expr {$x + $dx}] [expr {$dy - $y}]] }
+    270 { return [list [expr {$dx - $y}] [expr {$dy + $x}]] }
+    default { return [list [expr {$x + $dx}] [expr {$y + $dy}]] }
+  }
+}
+
+# map a rectangle of an instance into the block
+proc area {name x0 y0 x1 y1} {
+  lassign [at $name $x0 $y0] ax ay
+  lassign [at $name $x1 $y1] bx by
+  return [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
+}
+
+# drop vias onto a 0.3 um track of an instance at its own point, up to Metal4 or Metal5
+# A Metal4 pad between stacked vias is drawn 0.5 um long along the track, to meet M4.d.
+proc land {name x y {top metal4}} {
+  set box [area $name $x $y [expr {$x + 0.3}] [expr {$y + 0.3}]]
+  rect via3 {*}$box
+  if {$top eq "metal5"} {
+    rect metal4 {*}[area $name [expr {$x - 0.1}] $y [expr {$x + 0.4}] [expr {$y + 0.3}]]
+    rect via4 {*}$box
+  }
+  return $box
+}
+
+# run a line from a landing out to x, or up or down to y
+proc across {layer box x} {
+  lassign $box x0 y0 x1 y1
+  rect $layer [expr {min($x0, $x)}] $y0 [expr {max($x1, $x)}] $y1
+}
+proc along {layer box y} {
+  lassign $box x0 y0 x1 y1
+  rect $layer $x0 [expr {min($y0, $y)}] $x1 [expr {max($y1, $y)}]
+}
+
+# label a port on the edge end of its wire
+proc pin {net layer box} {
+  box values {*}[lmap value $box {format %gum $value}]
+  label $net c $layer
+  port make [expr {[lsearch $::ports $net] + 1}]
+}
+proc edge_box {box side} {
+  lassign $box x0 y0 x1 y1
+  switch -- $side {
+    left { return [list 0 $y0 0.3 $y1] }
+    right { return [list [expr {$::width - 0.3}] $y0 $::width $y1] }
+    top { return [list $x0 [expr {$::height - 0.3}] $x1 $::height] }
+    bottom { return [list $x0 0 $x1 0.3] }
+  }
+}
+set ports {vcap vth vtl S R q qb pbias pcasc nbias ncasc rng rngb stop stopb tail_h tail_l VDD VSS}
+
+# place the cells
+load himosc_core
+foreach name {tcap charge cmph cmpl} {
+  lassign $inst($name) cell orient dx dy
+  box values ${dx}um ${dy}um ${dx}um ${dy}um
+  getcell $cell {*}$orient child 0 0
+}
+select clear
+
+# vcap: one Metal4 bar through both comparator inputs, the Metal5 trunk along the axis to the
+# charge cell's vcap track, and a Metal4 branch down the gap between the columns to the
+# capacitor's bus and the bottom edge
+# The bar runs the same length into each comparator, although the H input (inp) lies 1 um
+# farther from the axis than the L input (inn), so that both inputs see the same wire.
+set input_h [land cmph 26.08 24.05]
+set input_l [land cmpl 26.08 23.05]
+set bar [list [lindex $input_h 0] [lindex [area cmpl 0 24.35 0 24.35] 1] [lindex $input_h 2] [lindex $input_h 3]]
+rect metal4 {*}$bar
+set cap_track [land charge 2.5 83.65 metal5]
+set trunk [list [lindex $bar 0] [lindex $cap_track 1] [lindex $cap_track 2] [lindex $cap_track 3]]
+rect metal5 {*}$trunk
+rect via4 [lindex $bar 0] [lindex $trunk 1] [lindex $bar 2] [lindex $trunk 3]
+set branch [list $gap 0 [expr {$gap + 0.3}] [lindex $trunk 3]]
+rect metal4 {*}$branch
+rect via4 $gap [lindex $trunk 1] [expr {$gap + 0.3}] [lindex $trunk 3]
+foreach y {10 25 40} {
+  rect via3 $gap $y [expr {$gap + 0.3}] [expr {$y + 0.3}]
+}
+pin vcap metal4 [edge_box $branch bottom]
+
+# tie the capacitor's VSS bus to the charge cell's VSS track above it
+set tie [land charge 32.0 19.55]
+along metal4 $tie 10
+foreach y {10 25 40} {
+  rect via3 [lindex $tie 0] $y [lindex $tie 2] [expr {$y + 0.3}]
+}
+
+# thresholds: Metal5 from each comparator's threshold input to the left edge, between VSS shields
+set threshold_h [land cmph 25.3 23.05 metal5]
+set threshold_l [land cmpl 22.0 24.05 metal5]
+across metal5 $threshold_h 0
+across metal5 $threshold_l 0
+pin vth metal5 [edge_box $threshold_h left]
+pin vtl metal5 [edge_box $threshold_l left]
+set shields {}
+foreach line [list $threshold_h $threshold_l] {
+  lassign $line x0 y0 x1 y1
+  foreach offset {-1 1} {
+    set shield [list 0 [expr {$y0 + $offset}] 42.5 [expr {$y1 + $offset}]]
+    rect metal5 {*}$shield
+    lappend shields $shield
+  }
+}
+
+# comparator outputs and tails: their Metal3 tracks carried on to the left edge
+foreach {name output tail} {cmph R tail_h cmpl S tail_l} {
+  set track [area $name -22 13.55 -18 13.85]
+  rect metal3 {*}$track
+  pin $output metal3 [edge_box $track left]
+  set track [area $name -22 17.55 -16 17.85]
+  rect metal3 {*}$track
+  pin $tail metal3 [edge_box $track left]
+}
+
+# shared comparator nets: a Metal4 rail up each comparator's spine channel, between the
+# Metal2 spines, from the L comparator's track to the top edge
+# net, its spine in the comparator, and the track that each comparator lands on
+set rails {
+  VSS -6 1.35 pbias -7 85.15 pcasc -8 84.15 VDD -12 42.75
+  stopb -13 3.35 rng -15 44.75 rngb -17 43.75
+}
+foreach {net spine track} $rails {
+  set x [expr {$spine + 0.5}]
+  set low [land cmpl $x $track]
+  set high [land cmph $x $track]
+  set rail($net) [list [lindex $low 0] [lindex $low 1] [lindex $low 2] $height]
+  rect metal4 {*}$rail($net)
+  pin $net metal4 [edge_box $rail($net) top]
+}
+
+# extend the VSS rail down to the lowest shield and tie the shields to it
+lassign $rail(VSS) x0 y0 x1 y1
+foreach shield $shields { set y0 [expr {min($y0, [lindex $shield 1])}] }
+set rail(VSS) [list $x0 $y0 $x1 $y1]
+rect metal4 {*}$rail(VSS)
+foreach shield $shields {
+  rect via4 $x0 [lindex $shield 1] $x1 [lindex $shield 3]
+}
+
+# shared nets into the charge cell: Metal5 from the rail along the charge cell's own track
+# net, its spine in the charge cell, and the track
+foreach {net spine track} {VSS -18 89.65 VDD -23 111.15 pcasc -20 151.85 pbias -19 171.55} {
+  set landing [land charge [expr {$spine + 0.5}] $track metal5]
+  lassign $rail($net) x0 y0 x1 y1
+  rect metal5 $x0 [lindex $landing 1] [lindex $landing 2] [lindex $landing 3]
+  rect via4 $x0 [lindex $landing 1] $x1 [lindex $landing 3]
+}
+
+# rngb runs over its own track of comparator H, then down the charge cell's rngb spine
+set from [area cmph -16.5 43.75 -16.2 44.05]
+rect via4 {*}$from
+set landing [land charge -25.5 110.15]
+across metal5 $from [lindex $landing 2]
+lassign $landing x0 y0 x1 y1
+rect metal4 $x0 $y0 $x1 [lindex $from 3]
+rect via4 $x0 [lindex $from 1] $x1 [lindex $from 3]
+
+# charge cell ports: Metal5 over their own tracks to the right edge
+foreach {net spine track} {q -39 70.45 qb -40 65.45 stop -24 71.45 nbias -21 4.35 ncasc -22 3.35} {
+  set landing [land charge [expr {$spine + 0.5}] $track metal5]
+  across metal5 $landing $width
+  pin $net metal5 [edge_box $landing right]
+}
+
+save himosc_core
+gds write himosc_core.gds
+quit -noprompt
