@@ -12,7 +12,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --preinit 'set top_is_subckt 1; s
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists layouts rules pictures datasheet plots freq crossed model-sweep model-yield model-jitter test check clean
+.PHONY: all netlists layouts extraction rules pictures datasheet plots freq crossed model-sweep model-yield model-jitter test check clean
 
 all: netlists layouts freq
 
@@ -41,6 +41,15 @@ $(ROWS:%=build/gds/%.gds): layout/rows.tcl
 
 # the core places the drawn cells from their GDS files
 $(CORE): $(LAYOUTS)
+
+# the core's extraction with each capacitor gate counted once, which its configuration signs off
+extraction: build/extracted/himosc_core_own.spice
+
+build/extracted/magic/himosc_core.spice: $(CORE) $(NETLISTS) spice/himosc_core.spice signoff/himosc_core.toml
+	signoff extract -D own_extraction= signoff/himosc_core.toml himosc_core --to build/extracted/magic --out build/signoff/himosc_core.extract
+
+build/extracted/himosc_core_own.spice: build/extracted/magic/himosc_core.spice layout/core_extraction.py
+	python3 layout/core_extraction.py $< $@
 
 # own checks of LU.b and the wide-metal spacing rules
 rules: $(LAYOUTS) $(CORE)
@@ -106,7 +115,7 @@ test:
 	python3 -m pytest -q tests
 
 # every configuration, whole
-check: netlists layouts test rules
+check: netlists layouts extraction test rules
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
