@@ -189,9 +189,9 @@ Every plot is drawn from the same signoff run as the table.
 .. figure:: himosc_core_layout.png
    :alt: Core layout
 
-   The three drawn cells of the core side by side: timing capacitor, charge cell and comparator
-   (``make pictures``, from ``layout/``). Their placement and the wiring between them are not
-   drawn.
+   The core as drawn: both comparators on the left, mirror images about the vcap trunk, the
+   charge cell on the right and the timing capacitor under it, wired on Metal4 and Metal5
+   (``make pictures``, from ``layout/``, described in ``doc/core_layout.rst``).
 
 Open items
 ----------

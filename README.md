@@ -92,8 +92,12 @@ an LVS match and rows on its extracted netlist: the
 capacitor's hot-half slope and the sum of its parts (`signoff/himosc_tcap.toml`), the range B over
 range A source current, 0.2455 at tt against 0.2425 to 0.2475 (`signoff/himosc_charge.toml`), and
 the range A decision at V_TH, 289.6 ns at tt against 300 ns (`signoff/himosc_comparator.toml`).
-The three cells are pictured side by side in `doc/himosc_core_layout.png`; their placement and
-the wiring between them in the core are not drawn. The crossed corners were run outside CI
+The core places and wires the three cells (`layout/himosc_core.tcl`, `doc/core_layout.rst`,
+pictured in `doc/himosc_core_layout.png`) and signs off as one block (`signoff/himosc_core.toml`)
+with zero DRC errors, an LVS match and the same source current ratio through the core, 0.2455 at
+tt. It signs off on its own extraction, in which `make extraction` takes out of vcap the timing
+capacitor's gate area that Magic counts twice. The whole-circuit benches do not simulate the
+assembled core yet. The crossed corners were run outside CI
 (`doc/crossed_corners.rst`), and the model's records (temperature sweep, jitter, yield) are in
 `doc/model.rst`. The list of open items is `signoff/pending`, which CI prints.
 
@@ -127,10 +131,10 @@ regenerate the datasheet's table and plots from the run folder.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols, edited as sources, except the charge cell, which `type_charge.py` generates and which says so; the stop ties and the supply detector are connected by net labels |
-| spice/ | himosc_core and himosc, hand-written SPICE that instantiates leaves, and the well junction estimate himosc_well |
-| layout/ | Magic scripts of the drawn cells, `rows.tcl` (the row planner that the comparator and the charge cell share), `rules.py`, the own LU.b and wide-metal spacing checks, and `plot_layout.py`, which draws the layout pictures in doc/ (`make pictures`) |
+| spice/ | himosc_core and himosc, hand-written SPICE that instantiates leaves, and the well junction estimates himosc_well and himosc_comparator_well, which himosc places |
+| layout/ | Magic scripts of the drawn cells and of the core, `rows.tcl` (the row planner that the comparator and the charge cell share), `rules.py`, the own LU.b and wide-metal spacing checks, `core_extraction.py`, which writes the core's own extraction (`make extraction`), and `plot_layout.py`, which draws the layout pictures in doc/ (`make pictures`) |
 | benches/ | ngspice decks, the whole-circuit fixture, `clock.py`, which measures the clock, and the model's command benches (`model.py`, `model_params.py`, `model_noise.py`) |
 | model/ | the behavioural model: the period equations, the parameter files, the block decks that measure the parameters, the jitter estimate and the records |
-| signoff/ | the configurations (the whole circuit and each drawn cell), the copy of the locked limits, the pending list, and in crossed/ the configuration of the crossed corners, which CI does not run |
+| signoff/ | the configurations (the whole circuit, each drawn cell and the core), the copy of the locked limits, the pending list, and in crossed/ the configuration of the crossed corners, which CI does not run |
 | tests/ | unit tests of the measurement code, the model and the datasheet generator, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the datasheet with its table and plot generators, the model, design review, design failures, CPU time, the crossed corners, the layout pictures |
+| doc/ | the datasheet with its table and plot generators, the model, design review, design failures, CPU time, the crossed corners, the core layout and the layout pictures |
