@@ -127,7 +127,7 @@ cell's band.
    * - DRC
      - zero errors
    * - LVS
-     - match, 259 devices and 131 nets
+     - match, 242 devices and 19 ports
    * - LU.b and wide-metal spacing (``make rules``)
      - pass
    * - core_ratio_src_ba, 0.2425 to 0.2475
