@@ -74,7 +74,7 @@ plots:
 # range A frequency at typical, one run without the mismatch samples
 # signoff sim exits non-zero on any missed row, the listed bias ripple too, so its status is not
 # taken here: make check judges the rows, and this target fails only when no frequency came out.
-freq: netlists layouts
+freq: netlists layouts extraction
 	@mkdir -p build
 	signoff sim signoff/himosc.toml freq_a --corner tt --samples 0 --at vdd=3.0 --at temp=27 --out build/signoff/freq | tee build/freq.log
 	@grep -q "freq_hz=" build/freq.log || { echo "freq_a gave no range A frequency (build/freq.log)"; exit 1; }

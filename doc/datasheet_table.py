@@ -107,12 +107,16 @@ def bench_leaves(run):
 
 
 def netlist_mark(bench, leaves):
-    """model, extracted (at least one leaf drawn and extracted), schematic, or not run."""
+    """model, schematic, the drawn leaves that were extracted beside the schematic ones, or not run."""
     if bench == "model":
         return "model"
     if bench not in leaves:
         return "not run"
-    return "extracted" if leaves[bench][0] else "schematic"
+    extracted, schematic = leaves[bench]
+    drawn = ", ".join(name.replace("himosc_", "") for name in extracted)
+    if not extracted:
+        return "schematic"
+    return f"schematic, {drawn} extracted" if schematic else f"{drawn} extracted"
 
 
 def split_where(where):
@@ -250,8 +254,8 @@ def build(run, commit, config_path, pending_path):
     bench_rows = []
     for bench, (extracted, schematic) in sorted(leaves.items()):
         bench_rows.append([bench, ", ".join(extracted) or "none", ", ".join(schematic) or "none"])
-    lines.append("A row is marked extracted when its bench simulates at least one drawn leaf from its "
-                 "extracted netlist. The leaves of each bench were simulated as follows:")
+    lines.append("A row's netlist names the drawn leaves that its bench simulated from their extracted "
+                 "netlists, the other leaves being schematic. The leaves of each bench were simulated as follows:")
     lines.append("")
     lines += rst_table(["Bench", "Extracted", "Schematic"], bench_rows, [20, 40, 40])
 

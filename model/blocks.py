@@ -133,8 +133,10 @@ def integral(time, value, start, stop):
     return np.trapezoid(points_v, points_t)
 
 
-# core around vcap: reference, thresholds, both comparators and the charge cell
-CORE = """
+# reference, thresholds and control around the drawn core, which holds the timing capacitor, the
+# charge cell and both comparators, with the well junctions that its extraction lacks
+SUPPLIES = """
+.include {root}/spice/himosc_well.spice
 .include {root}/spice/himosc_comparator_well.spice
 vdd VDD 0 {vdd}
 vref vref_src 0 {vref}
@@ -147,10 +149,17 @@ xbias stop stopb pbias pcasc nbias ncasc VDD 0 himosc_bias
 xladder VREF vth_tap vtl_tap 0 himosc_ladder
 xfth vth_tap vth vth pbias pcasc stop VDD 0 himosc_follower
 xftl vtl_tap vtl vtl pbias pcasc stop VDD 0 himosc_follower
-xcmph vcap vth R pbias pcasc rng rngb stopb tail_h VDD 0 himosc_comparator
-xcmpl vtl vcap S pbias pcasc rng rngb stopb tail_l VDD 0 himosc_comparator
 xwell_h tail_h 0 himosc_comparator_well
 xwell_l tail_l 0 himosc_comparator_well
+"""
+CORE = SUPPLIES + """xcore vcap vth vtl S R q qb pbias pcasc nbias ncasc rng rngb stop stopb tail_h tail_l VDD 0 himosc_core
+xwell vcap 0 himosc_well
+"""
+
+# the same with the comparators and the charge cell as separate cells, for the noise decks,
+# which drive each comparator input on its own
+CELLS = SUPPLIES + """xcmph vcap vth R pbias pcasc rng rngb stopb tail_h VDD 0 himosc_comparator
+xcmpl vtl vcap S pbias pcasc rng rngb stopb tail_l VDD 0 himosc_comparator
 xcharge vcap q qb pbias pcasc nbias ncasc rngb stop VDD 0 himosc_charge
 """
 
@@ -168,10 +177,10 @@ def released(vdd, time):
             f"vrst rst 0 pwl(0 {vdd} {time:.4e} {vdd} {edge:.4e} 0)")
 
 
-def core(setting, range_b, control=None):
+def core(setting, range_b, control=None, template=CORE):
     rng = setting.vdd if range_b else 0.0
     control = control or RUNNING.format(vdd=setting.vdd)
-    return CORE.format(root=ROOT, vdd=setting.vdd, vref=setting.vref, rng=rng, rngb=setting.vdd - rng, control=control)
+    return template.format(root=ROOT, vdd=setting.vdd, vref=setting.vref, rng=rng, rngb=setting.vdd - rng, control=control)
 
 
 # Mismatch moves a comparator's trip point by several mV, so the search spans 20 mV each side.
@@ -351,8 +360,10 @@ def edges_and_injection(setting, dc, cap, range_b=False):
     vcap follows a drive node that holds a copy of the timing capacitor with its well,
     charged by the DC bench's source current while q is high and discharged by its sink current
     while q is low, so that vcap turns round at each q edge and crosses the thresholds at the
-    loop's own slopes. The charge cell, the comparators, the thresholds and the latch are the
-    circuit's own, and an ammeter gives what they deliver into vcap.
+    loop's own slopes. The drawn core, the thresholds and the latch are the circuit's own, and an
+    ammeter gives what they deliver into vcap. The core holds the timing capacitor too, so the
+    capacitor's own charge, from the capacitor deck, is taken out of every integral, and what is
+    left is the load of the core's wiring, the comparator inputs and the charge cell.
     """
     vth, vtl = dc["vth_v"], dc["vtl_v"]
     start = vtl - START_BELOW_V
@@ -361,7 +372,6 @@ def edges_and_injection(setting, dc, cap, range_b=False):
     ramp = charge_between(cap, vtl, vth) / dc["isrc_a"]
     drive_run = 2.6 * ramp + 2e-6
     body = core(setting, range_b, released(setting.vdd, RELEASE_S)) + f"""
-.include {ROOT}/spice/himosc_well.spice
 xlatch S R enb rst q qb CLK VDD 0 himosc_latch
 cclk_load CLK 0 50f
 {wiring(os.path.join(ROOT, "spice", "himosc.spice"))}
@@ -426,16 +436,21 @@ vamp drive_buffer vcap 0
         raise SimulationError(f"held source current still moved by {drift:.2e} over the last "
                               f"{1e6 * SETTLE_SPAN_S:g} us before the drive started at {1e6 * drive_start:.1f} us")
 
+    # what the core delivers into vcap between two times, less the change of the capacitor's own charge
+    def loads(start, stop):
+        held = np.interp([start, stop], time, vcap)
+        return integral(time, delivered, start, stop) + charge_between(cap, held[0], held[1])
+
     # charge that the loads on vcap take over the window on each ramp, kicks included
-    window_up = isrc * (up_high - up_low) - integral(time, delivered, up_low, up_high)
-    window_down = integral(time, delivered, down_high, down_low) + isnk * (down_low - down_high)
+    window_up = isrc * (up_high - up_low) - loads(up_low, up_high)
+    window_down = loads(down_high, down_low) + isnk * (down_low - down_high)
 
     # charge that each turn-around leaves on vcap beyond an instant switch at the q edge,
     # from the threshold crossing before it to the one after it
     ideal = isrc * (fall - up_high) - isnk * (down_high - fall)
-    qinj_h = integral(time, delivered, up_high, down_high) - ideal
+    qinj_h = loads(up_high, down_high) - ideal
     ideal = -isnk * (rise - down_low) + isrc * (up_again - rise)
-    qinj_l = ideal - integral(time, delivered, down_low, up_again)
+    qinj_l = ideal - loads(down_low, up_again)
 
     # thresholds as vcap crosses them, each the mean of its two crossings
     vth_crossed = 0.5 * (np.interp(up_high, time, vth_t) + np.interp(down_high, time, vth_t))

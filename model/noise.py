@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .blocks import SimulationError, core, read_table, run
+from .blocks import CELLS, SimulationError, core, read_table, run
 from .oscillator import charge_time, discharge_time, period, slopes, window
 
 # comparator noise is integrated from a tenth of the clock frequency, below which it moves the
@@ -13,7 +13,7 @@ LOW_LIMIT_OF_CLOCK = 0.1
 def spectra(setting, corner, dc, range_b=False):
     """Noise spectra: source and sink current at mid-window, and each comparator at its trip point."""
     middle = 0.5 * (corner.vth_v + corner.vtl_v)
-    body = core(setting, range_b).replace("xcmph vcap vth R", "xcmph in_h vth R").replace("xcmpl vtl vcap S", "xcmpl vtl in_l S") + f"""
+    body = core(setting, range_b, template=CELLS).replace("xcmph vcap vth R", "xcmph in_h vth R").replace("xcmpl vtl vcap S", "xcmpl vtl in_l S") + f"""
 cw_r R 0 10f
 cw_s S 0 10f
 vin_h in_h 0 dc {dc["trip_h_v"]:.7f} ac 1

@@ -105,7 +105,7 @@ def test_known_table(tmp_path):
     run = make_run(tmp_path)
     rows = rows_of(build(tmp_path, run))
     assert rows["``freq_a_typ``"] == ["``freq_a_typ``", "95 to 105 kHz", "96.34", "not judged", "not judged",
-                                     "extracted", "freq_a", "met"]
+                                     "schematic, comparator extracted", "freq_a", "met"]
     assert rows["``ratio_mismatch``"][1:5] == ["0.2425 to 0.2575", "0.2474 to 0.254", "not judged", "not judged"]
     assert rows["``ratio_mismatch``"][6] == "freq_a, 30 mismatch samples, 3sigma"
     assert rows["``tcap_slope_hot``"][1:8] == ["2650 to 3410 ppm/C", "3258", "3407", "2908", "schematic",
