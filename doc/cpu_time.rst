@@ -1,12 +1,11 @@
 CPU time
 ========
 
-Each run is one ngspice process on one thread. The whole-circuit benches run at a 50 ns print
-step, which is also their largest time step, and with the KLU solver and ``chgtol=1e-15``, except
-``freq_a``, ``drift`` and ``enable_toggle``, which take steps of at most 20 ns at the default
-``chgtol=1e-14`` (below). The times below are the wall time of each run in one ``signoff run
-signoff/himosc.toml`` on an 8-core machine with eight runs at once, read from the run folders'
-file times.
+Each run is one ngspice process on one thread. The whole-circuit benches run with the KLU
+solver at a 50 ns print step and take steps of at most 20 ns at the default ``chgtol=1e-14``
+(below), except the slow supply ramp, which takes steps of at most 0.2 us at ``chgtol=1e-15``.
+The times below are the wall time of each run in one ``signoff run signoff/himosc.toml`` on an
+8-core machine with eight runs at once, read from the run folders' file times.
 
 Step and solver checks
 ----------------------
@@ -170,17 +169,135 @@ Two remedies ran ``chgtol=1e-14`` through, on the ``freq_a`` deck to 120 us:
   whole cause, because the netlist with both cells from their schematics, which has no coupling
   capacitors, stops at the same trip. The shield is not drawn.
 
-The first is in the benches whose clock runs in range A (``freq_a``, ``drift`` and
-``enable_toggle``), which set ``chgtol=1e-14`` and a 20 ns largest step in their own deck. On the
-``freq_a`` deck at tt it gave 96321.9 Hz against 96309.4 Hz (+0.013%), a duty of 49.967 against
-50.022% and a ratio 0.008% lower, in 20% less CPU time. In the CI run of a7cbbb7 every run of
-``freq_a`` (the three corners, their 3.0 V and 27 C runs and the 30 mismatch samples), ``drift``
-and ``enable_toggle`` ran through, with the drift figures within 0.2 ppm/C and the enable toggle's
-shortest half period within 0.0012 of the ``chgtol=1e-15`` runs of 89a56ef. A drift run took 491
-to 514 s against 624 to 631 s in the CI run of dbf6f28, eight runs at once in both. The benches
-that spend most of their time in range B or stopped (range, supply, startup, startup_ramp,
-bias_start) keep the 50 ns step and ``chgtol=1e-15``, because there a 20 ns step adds more time
-points between the edges than it saves at them.
+The first is in every whole-circuit run but the slow supply ramp: ``freq_a``, ``drift`` and
+``enable_toggle`` took it first, and ``range``, ``startup`` and the supply-level run of ``supply``
+followed. Each sets ``chgtol=1e-14`` and a 20 ns largest step in its own deck. On the ``freq_a``
+deck at tt it gave 96321.9 Hz against 96309.4 Hz (+0.013%), a duty of 49.967 against 50.022% and
+a ratio 0.008% lower, in 20% less CPU time. In the CI run of a7cbbb7 every run of ``freq_a`` (the
+three corners, their 3.0 V and 27 C runs and the 30 mismatch samples), ``drift`` and
+``enable_toggle`` ran through, with the drift figures within 0.2 ppm/C and the enable toggle's
+shortest half period within 0.0012 of the ``chgtol=1e-15`` runs of 89a56ef. The benches that
+spend much of their time in range B were first left at 50 ns, on the expectation that a 20 ns
+step adds more time points between the edges than it saves at them. Measured on the ``range``
+deck at tt (464-device netlist, side by side), it does not:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step, chgtol
+     - CPU s
+     - Iterations
+     - Time points
+     - freq_b_hz
+     - ratio_ba
+     - min_half_ratio
+   * - 50 ns, 1e-15
+     - 523.9
+     - 149333
+     - 39443
+     - 24125.2
+     - 0.250490
+     - 0.99948
+   * - 20 ns, 1e-14
+     - 447.5
+     - 127024
+     - 40563
+     - 24126.5
+     - 0.250475
+     - 0.99953
+
+The looser charge tolerance saves more Newton iterations at the edges than the shorter step adds
+between them. The slow-ramp run keeps its 0.2 us step and ``chgtol=1e-15``, because most of its
+millisecond is a quiet ramp, and ``bias_start`` runs the reference alone at 50 ns.
+
+Device count
+------------
+
+Device evaluation grows with the number of MOS instances, so the blocks that are not drawn were
+rewritten with fewer instances of the same gate area, which leaves their currents and mismatch
+as they were (the kit's mismatch scales with the total gate area of an instance, fingers
+included):
+
+* ``himosc_bias``: each 2s x 2p mirror stack of 2/10 um halves is four 4/10 um devices of two
+  fingers in series, so a PMOS stack has three inner nodes to clamp in stop instead of five
+  (118 to 79 devices). The eight 10/10 um units on the K side of the pair are one device of
+  eight fingers.
+* ``himosc_ctrl``: the hold-off stack of 45 PMOS of 0.5/10 um is 14 of 0.3/10 um (0.3 um is the
+  kit's narrowest thick-oxide device), and its MOS capacitor is 140/10 um in 14 fingers, twice
+  the area, to keep the hold-off. The detector's four 10/10 um presets are one device of four
+  fingers (99 to 59 devices).
+* ``himosc_follower``: the tail's two 100 nA branches are one of two fingers (19 to 14 devices).
+
+The whole circuit went from 553 to 464 MOS instances. The hold-off after EN at a steady supply,
+from the control block alone, went from 37.7 / 38.8 / 39.1 us to 39.3 / 39.6 / 41.4 us at tt /
+ss_cold / ff_hot. Narrower stacks of 0.15 um devices were tried first and gave a hold-off that
+spreads more over the corners (34.4 to 39.7 us for 15 devices). The ``freq_a`` deck at tt, run
+on both netlists side by side with two other runs on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - CPU s
+     - Iterations
+     - Load s
+     - freq_hz
+     - ratio_ba
+     - ripple_bias_mv
+   * - 553 devices
+     - 188.6
+     - 44299
+     - 143.8
+     - 96321.9
+     - 0.25048
+     - 0.417
+   * - 464 devices
+     - 155.3
+     - 45107
+     - 121.1
+     - 96318.4
+     - 0.25049
+     - 0.423
+
+That is 18% less CPU time for the same iterations, and the figures move by 0.004% at most, except
+the ripple and the settling inside the frequency window (settle_ppm 132 to 143), which follow the
+changed inner-node capacitance of the stacks.
+
+The mismatch samples draw one random number after another in the order of the devices, so with
+fewer devices ahead of it every device of the core draws differently, and the fixed-seed figure
+is a new estimate of the same spread. The 30 samples of ``mismatch_a`` give a sigma over mean of
+2.93% on the 464-device netlist against 2.39% before. Thirty more samples on the same netlist,
+run with ``signoff sim signoff/himosc.toml freq_a --corner tt --samples 30 --seed 2``, give
+2.25%, and all 60 together 2.59% (ratio_ba 0.2460 to 0.2549 at mean plus and minus three sigma).
+With 30 samples the estimate of sigma has a standard error of about 13% of itself, so the three
+figures agree.
+
+Longer steps and the trapezoidal rule
+-------------------------------------
+
+Two more settings were tried on the decks of the CI run's circuit, at ss_cold, where the runs stop
+first. Both stop, so neither is used:
+
+* ``method=trap`` with the 20 ns step: on ``freq_a`` at tt it took 13.5% fewer Newton iterations
+  (38306 against 44299) with the frequency 0.012% lower, but ``supply`` at ss_cold stopped with
+  'timestep too small' at 76.2 us.
+* A largest step of 100 ns in place of 50 ns stopped ``range`` at ss_cold at 60.4 us and
+  ``supply`` at ss_cold at 91.9 us, with 'timestep too small'.
+
+A largest step of 30 or 40 ns in ``freq_a`` at tt gave 19% and 28% fewer time points with the
+frequency 0.013% and 0.023% higher. It was not run at the other corners or in a whole run, so the
+20 ns step stays.
+
+Run order
+---------
+
+signoff starts the runs in the order of the rows that need them, the locked rows first. The
+slow-ramp run (a 1 ms ramp and about six periods past it, the longest run of the check), whose
+rows are the project's own, used to start only when every locked row's run had started and then
+ended the check alone. It is now the first of two transients in the ``supply`` bench, whose row
+``supply_sens`` is one of the first, so it starts within the first few minutes. The second
+transient, the supply levels, starts from the stopped circuit as before, so neither run's figures
+depend on the other.
 
 Run times
 ---------

@@ -68,8 +68,8 @@ netlists, as in the whole-circuit benches.
    The reference, the ladder and both followers, both comparators and the charge cell, with vcap
    held by a source and q driven through 2 kohm. It gives the thresholds at the operating point,
    the source and sink current from 0.30 to 0.85 V, and each comparator's trip point. The trip
-   point is searched for within 20 mV of its threshold in 1 mV and then 0.1 mV steps, and read in
-   10 uV steps, because mismatch moves it by several mV.
+   point is searched for within 20 mV of its threshold in 1 mV steps, because mismatch moves it by
+   several mV, and read in 10 uV steps over 1.2 mV on each side of the coarse point.
 
 ``model_tcap``
    The timing capacitor, its well estimate and the core's 40 fF vcap wiring on a 10 kV/s ramp,
@@ -85,11 +85,28 @@ netlists, as in the whole-circuit benches.
    window on each ramp and the thresholds as crossed.
 
    The deck starts from the stopped circuit, with stop, stopb and the latch reset asserted, so
-   that its operating point is unique. They are released at 1 us, and the drive holds vcap
-   60 mV below V_TL until it starts at 90 us. The reference settles with a time constant of
-   about 7 us (ss_cold, -20 C), and the bench fails if the held source current still moves by
-   more than 5e-5 over the last 10 us before the drive starts, or differs from the current of
-   ``model_dc`` by more than 1%. The second check catches a reference in another state.
+   that its operating point is unique. Many internal nodes of the stopped comparators are held
+   by leakage alone, and from zero Newton solved the stopped circuit only through the transient
+   fallback at ss_cold in range A from 45 to 75 C. The bench therefore runs the deck with up to
+   three starting guesses, in this order, and keeps the first run whose operating point needs
+   no fallback:
+
+   #. vcap and the drive node at the start level, 60 mV below V_TL (``.nodeset``)
+   #. no guess
+   #. the first guess, with q low and qb high
+
+   Stop, stopb and the reset are released at 1 us, and a switch holds the drive node at the
+   start level.
+
+   The reference settles with a time constant of about 7 us (ss_cold, -20 C), and more slowly
+   when hot. From 90 us on, the deck pauses every 10 us and compares the held source current
+   over the last 0.5 us with the same span 10 us before. The drive starts as the switch opens,
+   at the first check where the two differ by less than 4.5e-5, or at the sixth (140 us). The
+   bench then fails if the held source current still moved by more than 5e-5 over the last
+   10 us before the drive started, or differs from the current of ``model_dc`` by more than 1%.
+   The second check catches a reference in another state. The deck's own threshold lies 10%
+   below the bench's, because its measure and the bench's average of the saved samples differ
+   by a few parts in 1e7.
 
 Model bench
 -----------
@@ -100,8 +117,8 @@ computes the model frequency. Then it runs the whole circuit in range A in the f
 whole-circuit benches and measures the two periods from the third to the fifth rising CLK edge.
 It prints ``freq_model_hz``, ``freq_transistor_hz``, ``freq_error_pct``, which the row
 ``model_error`` holds within 1%, and every parameter in the units of the datasheet. It exits
-non-zero when a deck fails, an operating point needs ngspice's transient fallback or a value
-cannot be read. To run it at one corner::
+non-zero when a deck fails, an operating point needs ngspice's transient fallback (in
+``model_edges``, with every starting guess) or a value cannot be read. To run it at one corner::
 
     signoff sim signoff/himosc.toml model --corner tt
 
@@ -112,10 +129,11 @@ compared.
 Results
 -------
 
-From ``signoff sim signoff/himosc.toml model --corner CORNER --samples 0 -j 1``, run for tt,
-ss_cold and ff_hot one after another on commit f886030. The comparator and the charge cell are
-extracted, the other leaves schematic, in the decks and in the whole circuit alike. No operating
-point needed the transient fallback.
+From ``signoff sim signoff/himosc.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out
+build/helper_model/check``, run on the working tree after commit bf8d942 with the netlists of
+``make netlists``. The comparator and the charge cell are extracted, the other leaves schematic,
+in the decks and in the whole circuit alike. No operating point needed the transient fallback,
+and ``model_edges`` ran with its first starting guess at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -126,16 +144,16 @@ point needed the transient fallback.
      - ff_hot
    * - Model frequency
      - 96396 Hz
-     - 95200 Hz
-     - 96355 Hz
+     - 95199 Hz
+     - 96357 Hz
    * - Transistor frequency
-     - 96324 Hz
-     - 95086 Hz
-     - 96294 Hz
+     - 96320 Hz
+     - 95084 Hz
+     - 96293 Hz
    * - Error (row ``model_error``, at most 1%)
-     - 0.075%
-     - 0.119%
-     - 0.063%
+     - 0.079%
+     - 0.121%
+     - 0.067%
    * - Ceff, loads included
      - 5.319 pF
      - 4.117 pF
@@ -147,11 +165,11 @@ point needed the transient fallback.
    * - Source and sink current
      - 401.5 and 404.3 nA
      - 312.1 and 315.7 nA
-     - 526.7 and 528.4 nA
+     - 526.8 and 528.4 nA
    * - td_h and td_l
      - 331.4 and 233.9 ns
-     - 370.2 and 285.7 ns
-     - 267.1 and 194.0 ns
+     - 370.3 and 285.7 ns
+     - 267.0 and 194.0 ns
    * - vos_h and vos_l
      - -0.066 and -0.076 mV
      - -0.003 and -0.007 mV
@@ -159,21 +177,22 @@ point needed the transient fallback.
    * - qinj_h and qinj_l
      - 1.74 and -0.56 fC
      - 2.57 and -0.58 fC
-     - 0.59 and 2.09 fC
+     - 0.60 and 2.09 fC
    * - Model duty
      - 50.14%
      - 50.24%
-     - 50.10%
+     - 50.09%
    * - ngspice CPU time of the bench
-     - 169 s
-     - 189 s
-     - 163 s
+     - 219 s
+     - 232 s
+     - 210 s
 
-The CPU times were taken while a full signoff run used the machine's other cores. The start-up
-of ``model_edges`` adds 89 us of simulated time to that deck. On commit 666a8b0, which started
-``model_edges`` running, the errors were 0.075%, 0.119% and 0.063% and the CPU times 140, 159
-and 139 s. Only the trip points moved, by up to 4 uV, because the new search reads them on
-another 10 uV grid, and the delays measured from them moved with them by up to 0.07 ns.
+The CPU times were taken while other runs used the machine's other cores. At all three corners
+the first settling check passed, with the held source current moving by 2.8e-5, 3.8e-5 and
+2.1e-5 (tt, ss_cold, ff_hot), so the drive started at 90 us and the start-up added 89 us of
+simulated time to ``model_edges``, as before. Against the run of commit f886030, made before the
+bias, control and follower schematics were rebuilt from fewer devices (commit 2f97ddd) and with
+a fixed drive start, each frequency moved by 4 Hz or less.
 
 Each term was checked against the transistor waveform at tt, on the circuit of commit 3be6ddc
 and that commit's model parameters. The freq_a fixture was run to 100 us outside signoff with
@@ -232,15 +251,16 @@ process and supply, and ``python3 -m model.records sweep`` writes ``build/model/
 (columns corner, range, temp_c, freq_hz) for a plot of frequency against temperature and prints
 the table below. The figures are the model's, from the block decks alone, in both ranges.
 
-The sweep was run on commit f886030 with the commands of the target and ``-j 1``, tt and
-ss_cold each in one run of ``signoff sim signoff/himosc.toml model_params --samples 0
---at temp=-20,...,85`` and ff_hot split over two runs (``--out build/model/sweep_ff_hot`` and
-``build/model/sweep_ff_hot_2``). Then ``python3 -m model.records sweep build/model/sweep.csv``
-with the four run folders gave the table below. A point takes about 140 s of ngspice CPU time.
-
-ff_hot was stopped for lack of time after nine points (-20, 0, 10, 20, 25, 50, 60, 80 and 85 C).
-At 40 C the operating point of ``model_dc`` needed the transient fallback, and -15, -10, 30 and
-65 C were stopped unfinished. The other eight temperatures of ff_hot were not run.
+The sweep was run with ``make model-sweep MODEL_JOBS=8`` on commit 1c68441, one run of
+``signoff sim signoff/himosc.toml model_params`` over the three corners and 22 temperatures with
+eight points at a time (``--out build/model/sweep``). It took 20 minutes, about 150 s of ngspice
+CPU time a point. One point failed: at tt and 65 C the operating point of the first 10 uV trip
+sweep in ``model_dc_b`` needed the transient fallback, because that sweep started 0.15 mV from
+the comparator's trip point. The search now goes from its 1 mV steps straight to 10 uV steps over
+1.2 mV on each side, and that point was run again with it (``--at temp=65,27 --out
+build/model/sweep_tt65``). At 27 C the new search gives the same 96396 Hz in range A. Then
+``python3 -m model.records sweep build/model/sweep.csv build/model/sweep build/model/sweep_tt65``
+gave the table below.
 
 .. list-table::
    :header-rows: 1
@@ -255,8 +275,8 @@ At 40 C the operating point of ``model_dc`` needed the transient fallback, and -
      - A
      - 95428 Hz at -20 C
      - 96394 Hz
-     - 95575 Hz at 85 C
-     - 96
+     - 95576 Hz at 85 C
+     - 95
    * - tt
      - B
      - 23919 Hz at -20 C
@@ -265,37 +285,44 @@ At 40 C the operating point of ``model_dc`` needed the transient fallback, and -
      - 98
    * - ss_cold
      - A
-     - 95200 Hz at -20 C
+     - 95199 Hz at -20 C
      - 97012 Hz
-     - 96961 Hz at 40 C
-     - 313
+     - 95717 Hz at 85 C
+     - 179
    * - ss_cold
      - B
      - 23883 Hz at -20 C
      - 24351 Hz
-     - 24339 Hz at 40 C
-     - 322
+     - 24032 Hz at 85 C
+     - 184
    * - ff_hot
      - A
      - 94587 Hz at -20 C
-     - 95928 Hz
-     - 96355 Hz at 85 C
+     - 95936 Hz
+     - 96357 Hz at 85 C
      - 176
    * - ff_hot
      - B
      - 23684 Hz at -20 C
-     - 24029 Hz
+     - 24031 Hz
      - 24161 Hz at 85 C
      - 189
 
-The 27 C value is interpolated between 25 and 30 C. tt is complete, and its frequency peaks at
-25 C in range A and 30 C in range B and falls by 1.0% towards -20 C and 0.8 to 0.9% towards
-85 C. At ff_hot the frequency rises with temperature and is highest at 85 C, and its 27 C value is
-interpolated between 25 and 50 C. The ratio of range B to range A stays between 0.2504 and
-0.2510 at every point. The box drift of ss_cold covers -20 to 40 C only, because its points from 45 to 85 C
-failed (see the open points), so it is not comparable with that of tt. An earlier sweep, on the
-comparator and charge cell before commit 666a8b0, gave values within 0.05% of these at the points
-that both hold.
+Every corner now has all 22 points. The 27 C value is interpolated between 25 and 30 C. At tt the
+frequency peaks at 25 C in range A and 30 C in range B and falls by 1.0% towards -20 C and 0.8
+to 0.9% towards 85 C. At ss_cold it peaks at 30 C (97019 Hz in range A), falls by 1.9% towards
+-20 C and by 1.3% towards 85 C. From 45 C on its steps between points are less even, 30 to
+240 Hz for 5 C in range A. At ff_hot the frequency rises with temperature at every step and is
+highest at 85 C. The ratio of range B to range A stays between 0.2504 and 0.2511 at every point.
+The coldest, 27 C and hottest figures of the earlier sweep of commit f886030 (tt complete,
+ss_cold and ff_hot in part) agree with these within 3 Hz where it holds them.
+
+Apart from the tt point at 65 C above, no point needed the transient fallback, and
+``model_edges`` ran with its first starting guess at every point. At ss_cold the held source current moved by 3.8e-5 at
+-20 C to 5.9e-5 at 85 C over the 10 us before 90 us, rising steadily with temperature. From 30 C
+on this is above the deck's 4.5e-5, so the drive started at the second check (100 us), after which
+it moved by 1.1e-5 to 1.5e-5 in both ranges. At every tt and ff_hot point the first check passed, with
+2.3e-5 to 3.2e-5 at tt and 1.3e-5 to 2.2e-5 at ff_hot.
 
 Frequency yield
 ~~~~~~~~~~~~~~~
@@ -437,15 +464,10 @@ proportion to N, to about 150 ppm of the elapsed time over 1000 periods.
 Open points
 -----------
 
-* The sweep lacks ss_cold from 45 to 85 C and thirteen temperatures of ff_hot (see above).
-* At ff_hot and 40 C the operating point of ``model_dc`` needed the transient fallback.
-* At ss_cold from 45 to 85 C ``model_edges`` still fails in range A. At 45, 50, 55, 60 and 75 C
-  even the stopped circuit converged only through the transient fallback: with stop asserted,
-  many internal nodes of the extracted comparators are held only by leakage, and gmin and source
-  stepping fail on them. At 65, 70, 80 and 85 C the held source current still moved by 5.3e-5 to
-  5.9e-5 over the last 10 us, just above the bench's 5e-5, because the reference settles more
-  slowly there. A .nodeset for the stopped comparators' internal nodes and a later drive start
-  are the next steps to try.
+* Which starting guess lets Newton solve the stopped circuit of ``model_edges`` without the
+  transient fallback moves from point to point. The first guess served at every point run here,
+  but a mismatch draw or a new temperature can still need the second or third, or fail with all
+  three.
 * The model's range B frequency is compared with the transistor circuit by no bench. At tt and
   27 C, ``model_params`` gives 24178 Hz (``--at temp=27``, the code of commit 3b833a4).
 * The jitter figures are estimates from ``.noise`` (see above), not a transient noise run.

@@ -179,16 +179,16 @@ TRIP_SEARCH_V = 0.02
 
 
 def trip_search(name, output, level, edge):
-    """Control lines that narrow a DC sweep of vcap onto one comparator's trip point."""
+    """Control lines that narrow a DC sweep of vcap onto one comparator's trip point.
+
+    The fine sweep starts 1.2 mV from the coarse trip point. A sweep that started within 0.15 mV
+    of it solved its first point only through the transient fallback at tt and 65 C in range B,
+    where the comparator sits at its highest gain.
+    """
     lines = [f"dc vhold $trip_{name}_lo $trip_{name}_hi 0.001",
              f"meas dc coarse_{name} when v({output})={level} {edge}=1",
              f"let search_lo = coarse_{name} - 0.0012",
              f"let search_hi = coarse_{name} + 0.0012",
-             'set search_lo = "$&search_lo"', 'set search_hi = "$&search_hi"',
-             "dc vhold $search_lo $search_hi 0.0001",
-             f"meas dc middle_{name} when v({output})={level} {edge}=1",
-             f"let search_lo = middle_{name} - 0.00015",
-             f"let search_hi = middle_{name} + 0.00015",
              'set search_lo = "$&search_lo"', 'set search_hi = "$&search_hi"',
              "dc vhold $search_lo $search_hi 0.00001"]
     return "\n".join(lines)
@@ -225,7 +225,7 @@ alter vqb dc = {setting.vdd}
 dc vhold 0.3 0.85 0.05
 wrdata sink.txt i(vhold)
 
-* trip points of both comparators, found in 1 mV and 0.1 mV steps and then read in 10 uV steps
+* trip points of both comparators, found in 1 mV steps and then read in 10 uV steps
 {trip_search("h", "R", half, "rise")}
 wrdata trip_h.txt v(R)
 {trip_search("l", "S", half, "fall")}
