@@ -440,3 +440,14 @@ corner's own level (0 to 74 us at 3.0 V, tt) was longer than that level's step l
 and it held only three rising edges after the 50 us start-up budget, so the measure failed at tt.
 Fix: a stretch counts only after the start-up budget, so each level is measured after its own
 step, and a test holds a longer start-up stretch at a level whose clock is 10% fast.
+
+The model's trip search needed the transient fallback at one temperature
+------------------------------------------------------------------------
+
+In the model's temperature sweep, ``model_dc`` in range B at tt and 65 C solved the first point
+of its 10 uV trip sweep only through ngspice's transient fallback, and the bench refused the
+point. That sweep started 0.15 mV below the upper comparator's trip point, where the comparator
+sits at its highest gain, and its operating point is solved from scratch. The node that ngspice
+named, the middle of a steering gate's NMOS stack in the charge cell, floats while q is low, as
+in any NAND gate. Fix: the fine sweep starts 1.2 mV from the coarse trip point, straight after
+the 1 mV search, and the point ran through with the same frequency at 27 C as before.
