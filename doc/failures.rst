@@ -450,4 +450,5 @@ point. That sweep started 0.15 mV below the upper comparator's trip point, where
 sits at its highest gain, and its operating point is solved from scratch. The node that ngspice
 named, the middle of a steering gate's NMOS stack in the charge cell, floats while q is low, as
 in any NAND gate. Fix: the fine sweep starts 1.2 mV from the coarse trip point, straight after
-the 1 mV search, and the point ran through with the same frequency at 27 C as before.
+the 1 mV search. With it the point at 65 C needs no fallback, and at 27 C the model gives the
+same 96396 Hz in range A as before.

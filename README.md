@@ -81,8 +81,9 @@ and cap bcs, 3.3 V, 85 C).
 | Drift (stretch) | 200 ppm/C | 94 | 178 | 170 | drift | extracted | met |
 | VREF current | | 0.84 uA | 0.77 uA | 0.93 uA | freq_a | extracted | printed |
 
-The slow-ramp run ends at 1.06 ms, because at ss_cold ngspice stopped with 'timestep too small'
-at 1.062 ms in an earlier run (`doc/failures.rst`, open item ramp_crash). The model's edge deck
+The slow-ramp run, the first of the supply bench's two transients, ends at 1.06 ms, because at
+ss_cold ngspice stopped with 'timestep too small' at 1.062 ms in an earlier run
+(`doc/failures.rst`, open item ramp_crash). The model's edge deck
 now starts from the stopped circuit; in the CI run of a7cbbb7 the model bench
 gives the same errors (0.075 / 0.119 / 0.063%) with no transient fallback.
 
@@ -113,8 +114,13 @@ Two commands do all the set-up and checking:
     make          # netlists every leaf, draws the layouts into build/gds and prints the range A frequency at tt
     make check    # the unit tests, the own LU.b and wide-metal spacing checks, then signoff run on every configuration in signoff/
 
+`make` runs freq_a once at tt, 3.0 V and 27 C without the mismatch samples (about 3 minutes on
+one core) and ends with a line that gives range A and the leaves that were extracted. It prints
+every row that the run touches, the listed bias ripple miss among them, and exits 0 whenever a
+frequency came out, because the rows are judged by `make check`.
+
 The test command is `make check`, which `.ci/run` calls. A whole `make check` takes
-about 38 minutes on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
+CI_MINUTES_PLACEHOLDER on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
 `signoff sim signoff/himosc.toml BENCH --corner tt --samples 0`.
 
 Records too long for CI are make targets written up in `doc/model.rst`: `make model-sweep`
