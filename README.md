@@ -120,7 +120,7 @@ every row that the run touches, the listed bias ripple miss among them, and exit
 frequency came out, because the rows are judged by `make check`.
 
 The test command is `make check`, which `.ci/run` calls. A whole `make check` takes
-CI_MINUTES_PLACEHOLDER on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
+about 38 minutes on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
 `signoff sim signoff/himosc.toml BENCH --corner tt --samples 0`.
 
 Records too long for CI are make targets written up in `doc/model.rst`: `make model-sweep`
