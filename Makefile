@@ -71,15 +71,27 @@ plots:
 	@test -n "$(COMMIT)" || { echo "give the run's commit: make plots RUN=$(RUN) COMMIT=..."; exit 1; }
 	python3 doc/plots.py $(RUN) $(COMMIT) $(PLOT_FLAGS)
 
-# range A frequency at typical, one run without the mismatch samples
-# signoff sim exits non-zero on any missed row, the listed bias ripple too, so its status is not
-# taken here: make check judges the rows, and this target fails only when no frequency came out.
+# range A frequency at typical, two runs side by side without the mismatch samples: on the core's
+# own extraction, which every whole-circuit bench simulates, and on Magic's netlist of the core as
+# it comes (-D own_extraction= leaves signoff to extract the core itself), in which the timing
+# capacitor's gate area is counted twice on vcap. signoff sim exits non-zero on any missed row, the
+# listed bias ripple too, so its status is not taken here: make check judges the rows, and this
+# target fails only when a run gave no frequency.
+FREQ_SIM := signoff sim signoff/himosc.toml freq_a --corner tt --samples 0 --at vdd=3.0 --at temp=27
 freq: netlists layouts extraction
 	@mkdir -p build
-	signoff sim signoff/himosc.toml freq_a --corner tt --samples 0 --at vdd=3.0 --at temp=27 --out build/signoff/freq | tee build/freq.log
-	@grep -q "freq_hz=" build/freq.log || { echo "freq_a gave no range A frequency (build/freq.log)"; exit 1; }
-	@echo "range A at tt: $$(grep -o 'freq_hz=[0-9.e+]*' build/freq.log | head -1 | cut -d= -f2) Hz," \
-	  "extracted: $$(awk -F'"' '/^name =/ {cell = $$2} /^layout =/ {print cell}' signoff/himosc.toml | xargs), other leaves schematic"
+	@echo "freq_a at tt, 3.0 V, 27 C, on the core's own extraction and on Magic's netlist, side by side"
+	@$(FREQ_SIM) --out build/signoff/freq >build/freq.log 2>&1 & \
+	  $(FREQ_SIM) -D own_extraction= --out build/signoff/freq_magic >build/freq_magic.log 2>&1; \
+	  wait
+	@cat build/freq.log
+	@for log in build/freq.log build/freq_magic.log; do \
+	  grep -q "freq_hz=" $$log || { cat $$log; echo "freq_a gave no range A frequency ($$log)"; exit 1; }; \
+	done
+	@echo "range A at tt: $$(grep -o 'freq_hz=[0-9.e+]*' build/freq.log | head -1 | cut -d= -f2) Hz on the" \
+	  "core's own extraction (schematic, core extracted: reference, control, ladder, followers and latch" \
+	  "from their schematics); $$(grep -o 'freq_hz=[0-9.e+]*' build/freq_magic.log | head -1 | cut -d= -f2) Hz" \
+	  "on Magic's netlist of the core as it comes, with the capacitor's gate area counted twice"
 
 # block benches and freq_a at the crossed corners, read by hand and outside CI
 CROSSED := ss_res_bcs,ff_res_wcs,ss_cold_high,ff_hot_low
@@ -114,13 +126,24 @@ model-jitter: netlists layouts
 test:
 	python3 -m pytest -q tests
 
-# every configuration, whole
+# every configuration, whole: the whole circuit's run on all cores, and beside it the drawn cells'
+# and the core's own configurations and the range A run on Magic's netlist, one after another, whose
+# log follows the whole circuit's
+SIDE_CONFIGS := $(filter-out signoff/himosc.toml %.limits.toml,$(CONFIGS))
 check: netlists layouts extraction test rules
-	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@status=0; \
+	( for config in $(SIDE_CONFIGS); do \
+	    echo "== signoff run $$config"; signoff run $$config || exit 1; \
+	  done; \
+	  echo "== freq_a at tt on Magic's netlist of the core"; \
+	  $(FREQ_SIM) -D own_extraction= --out build/signoff/freq_magic >build/freq_magic.log 2>&1; \
+	  grep "^freq_a" build/freq_magic.log || { cat build/freq_magic.log; exit 1; } \
+	) >build/check_side.log 2>&1 & side=$$!; \
+	echo "== signoff run signoff/himosc.toml"; \
+	signoff run signoff/himosc.toml || status=1; \
+	wait $$side || status=1; \
+	cat build/check_side.log; \
+	exit $$status
 
 clean:
 	rm -rf build

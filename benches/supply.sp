@@ -14,11 +14,12 @@ csupply VDD 0 1u
 .control
 set num_threads=1
 
-* power up with EN tied to VDD: hold a 0.2 us step through the quiet ramp and run about six
-* periods past its end, where the slow-ramp figures take their settled period
-* At ss_cold ngspice stops with 'timestep too small' at a comparator trip at 1.062 ms, so the
-* run ends before it.
-tran 0.2u 1.06m
+* power up with EN tied to VDD: take steps of at most 0.15 us through the quiet ramp and run about
+* six periods past its end, where the slow-ramp figures take their settled period. The run ends at
+* 1.06 ms, before a comparator trip at 1.062 ms at which ngspice once stopped at ss_cold. With
+* steps of 0.2 us (and of 0.1 us) it stopped with 'timestep too small' at a trip before its end at
+* ss_cold; 0.15 us runs through, which is a setting that runs, not a cure (doc/cpu_time.rst)
+tran 0.2u 1.06m 0 0.15u
 wrdata supply_ramp.txt v(CLK) v(VDD)
 
 * restart from the stopped circuit at the corner's supply, with EN rising at 2 us

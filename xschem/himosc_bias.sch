@@ -17,8 +17,8 @@ for the pair} 60 -900 0 0 0.18 0.18 {}
 T {MN2: pair, one side,
 100 um2 for dVT} 60 -130 0 0 0.18 0.18 {}
 T {MN4: pair, K side, 8 fingers of 10/10 um in weak inversion} 440 -560 0 0 0.18 0.18 {}
-T {R_B: 6 x 404 um rppd,
-UT ln(8) at 100 nA} 860 -440 0 0 0.18 0.18 {}
+T {R_B: 6 x 392 um rppd, UT ln(8) at 100 nA;
+length centres range A on the core's extraction} 860 -440 0 0 0.18 0.18 {}
 T {NMOS master: 4 x 4/10 um
 in series, under unit cascodes} 1300 -560 0 0 0.18 0.18 {}
 T {MP7: plain diode,
@@ -344,12 +344,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 360 -1090 0 0 {name=MP3D l=10u w=4u ng=2 m=1 mode
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 -960 0 0 {name=MP4 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 -800 0 0 {name=MN3 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 -640 0 0 {name=MN4 l=10u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X as=18.2p ad=15.2p ps=103.64u pd=83.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/rppd.sym} 380 -430 0 0 {name=R1 w=1u l=404u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 460 -430 0 0 {name=R2 w=1u l=404u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 -430 0 0 {name=R3 w=1u l=404u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 620 -430 0 0 {name=R4 w=1u l=404u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 700 -430 0 0 {name=R5 w=1u l=404u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 780 -430 0 0 {name=R6 w=1u l=404u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 380 -430 0 0 {name=R1 w=1u l=392u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 -430 0 0 {name=R2 w=1u l=392u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 540 -430 0 0 {name=R3 w=1u l=392u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 -430 0 0 {name=R4 w=1u l=392u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -430 0 0 {name=R5 w=1u l=392u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 -430 0 0 {name=R6 w=1u l=392u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -1350 0 0 {name=MP5A l=10u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -1270 0 0 {name=MP5B l=10u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -1170 0 0 {name=MP5C l=10u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
