@@ -133,6 +133,8 @@ cell's band.
    * - core_ratio_src_ba, 0.2425 to 0.2475
      - 0.24550 at tt, 0.24556 at ss_cold, 0.24544 at ff_hot (the same on Magic's netlist)
 
-The whole-circuit benches still simulate the leaves (``signoff/himosc.toml``), with the
-comparator and the charge cell extracted and the capacitor from its schematic, so they see none
-of the core's wiring yet.
+Every whole-circuit bench of ``signoff/himosc.toml`` and the model's core decks simulate the
+core's own extraction. On it, range A at tt is 100.42 kHz after the reference resistors were
+shortened from 404 to 392 um to centre it (97.03 kHz before), and on Magic's netlist as it comes
+it is 97.13 kHz: ``make freq`` runs ``freq_a`` at tt, 3.0 V and 27 C on both, and ``make check``
+runs the second beside the whole circuit's check (CI run of commit f948968).

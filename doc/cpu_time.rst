@@ -3,7 +3,7 @@ CPU time
 
 Each run is one ngspice process on one thread. The whole-circuit benches run with the KLU
 solver at a 50 ns print step and take steps of at most 20 ns at the default ``chgtol=1e-14``
-(below), except the slow supply ramp, which takes steps of at most 0.2 us at ``chgtol=1e-15``.
+(below), except the slow supply ramp, which takes steps of at most 0.15 us at ``chgtol=1e-15``.
 The times below are the wall time of each run in one ``signoff run signoff/himosc.toml`` on an
 8-core machine with eight runs at once, read from the run folders' file times.
 
@@ -299,12 +299,54 @@ ended the check alone. It is now the first of two transients in the ``supply`` b
 transient, the supply levels, starts from the stopped circuit as before, so neither run's figures
 depend on the other.
 
+Longer steps on the centred circuit
+-----------------------------------
+
+With range A centred on the core's own extraction (commit f948968), the whole-circuit decks were
+run with a largest step of 30 and 40 ns in place of 20 ns, outside CI, in one
+``signoff sim`` of ``freq_a`` at the three corners and their 3.0 V, 27 C points, and of ``range``
+and ``supply`` at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - Runs that stopped
+     - Time points, freq_a at tt
+     - freq_hz at tt
+   * - 20 ns
+     - none (the CI run)
+     - 13573
+     - 100419
+   * - 30 ns
+     - none of 8 (the supply bench's level runs included)
+     - 11056
+     - 100430
+   * - 40 ns
+     - 4 of 8: freq_a at ss_cold at 97.3 us and at ff_hot, 3.0 V, 27 C at 64.1 us, range at
+       ss_cold at 97.3 us, the supply bench's level run at ss_cold at 57.0 us
+     - 9823
+     - 100440
+
+A 30 ns step takes 18.5% fewer time points with the frequency 0.011% higher. Half of the 40 ns
+runs stopped with 'timestep too small', so the margin between a step that runs and one that does
+not is small, and eight runs at 30 ns do not show that the 69 runs of a whole check would all run.
+The 20 ns step stays. ``option bypass=1`` left the ``freq_a`` run at tt unchanged in its figures
+and its time (113 s against 107 s, with other runs on the machine).
+
+The slow-ramp transient of the supply bench, run at 0.2 us steps, stopped with 'timestep too
+small' at 1.0057 ms at ss_cold on the centred circuit, at a comparator trip before the run's end
+at 1.06 ms, where the circuit before centring had stopped only at 1.062 ms. With a largest step
+of 0.1 us it stopped at 1.036 ms, with ``chgtol=1e-14`` or ``maxord=2`` at 1.0057 ms, and with
+0.15 us it ran through at ss_cold, tt and ff_hot. The bench takes 0.15 us steps since, a setting
+that runs on this circuit and no cure of the cause (open item ramp_crash).
+
 Run times
 ---------
 
-From the run of ``.ci/run`` on a fresh clone of commit a7cbbb7 whose figures the README gives,
-with the drawn comparator and charge cell extracted, eight runs at once and nothing else on the
-machine. The figures are the wall time of each run, from its folder's file times:
+From the run of ``.ci/run`` on a fresh clone of commit f948968 whose figures the README gives,
+with the core's own extraction in every whole-circuit bench, eight runs at once and nothing else
+on the machine. The figures are the wall time of each run, from its folder's file times:
 
 .. list-table::
    :header-rows: 1
@@ -316,62 +358,54 @@ machine. The figures are the wall time of each run, from its folder's file times
      - What a run holds
    * - freq_a
      - 36
-     - 151
-     - 4988
+     - 177
+     - 4504
      - range A to the fourth measured period, then one whole range B period after the switch:
-       166 us at tt; 30 mismatch samples at tt
-   * - range
-     - 6
-     - 496
-     - 2851
-     - range A to the third measured period, range B for the cut period and three whole ones,
-       then five more switches: 544 us at tt
+       about 160 us at tt; 30 mismatch samples at tt
    * - supply
      - 3
-     - 645
-     - 1829
-     - three supplies in each range, each measured after its own step: 679 us at tt
+     - 1033
+     - 2454
+     - a 1 ms supply ramp to the corner's supply and 60 us more, then three supplies in each
+       range, each measured after its own step
+   * - range
+     - 6
+     - 399
+     - 2277
+     - range A to the third measured period, range B for the cut period and three whole ones,
+       then five more switches
    * - drift
      - 3
-     - 514
-     - 1513
+     - 463
+     - 1239
      - five temperatures, each ended after its third measured period
-   * - startup_ramp
-     - 3
-     - 587
-     - 1140
-     - a 1 ms supply ramp to the corner's supply and 60 us more
    * - startup
      - 3
-     - 289
-     - 826
-     - each range from a 10 us supply ramp to its seventh rising edge: 125 us in range A and
-       325 us in range B at tt
+     - 258
+     - 758
+     - each range from a 10 us supply ramp to its seventh rising edge
    * - enable_toggle
      - 3
-     - 225
-     - 656
+     - 190
+     - 538
      - 230 us: EN falls in a high phase and rises again
    * - model
      - 3
-     - 192
-     - 526
+     - 161
+     - 444
      - the block decks of the model and the whole circuit in range A to the fifth rising edge
    * - bias_start
      - 3
-     - 57
-     - 155
+     - 36
+     - 93
      - the reference alone, three cases
 
-The whole-circuit benches took 14506 s, 242 CPU-minutes, against 318 in the CI run of dbf6f28,
-the same circuit, before the runs were cut to what their measures need and the 20 ns step went into
-``freq_a``, ``drift`` and ``enable_toggle``. ``.ci/run`` took 2263 s (37.7 minutes), 2164 s of it
-in the spec check, and on commit d93ba63, which changed only a test helper and documents, 2140 s
-with the same figures. Eight runs were busy until 1500 s, after which the machine emptied: the runs
-start in the order of the rows that need them, so the slow-ramp run at ff_hot (587 s), whose rows
-are the project's own and come after the locked ones, started at 1576 s and ended the check. With
-no such tail the check would take about 1810 s, so 30 minutes on 8 cores needs the whole-circuit
-runs under about 210 CPU-minutes. About 83% of a run is the evaluation of about 550 MOS devices
-at three to four Newton iterations a time point, so fewer devices in the reference and control
-blocks (217 in long-gate stacks) are the next place to look. On 2 cores the check would take
-about two hours.
+The runs took 12322 s, 205 CPU-minutes, against 242 in the CI run of a7cbbb7. The spec check of
+``signoff/himosc.toml`` took 1599 s and ``.ci/run`` 1680 s (28.0 minutes). Eight runs were busy
+until about 1440 s. The drawn cells' and the core's own configurations and the range A run on
+Magic's netlist of the core now run beside the whole circuit's check in ``make check``, where
+they ran after it before; they take about 80 s of one core. signoff runs the tt corner of
+``freq_a`` and ``range`` twice, once for the corner's rows and once for the rows at 3.0 V and
+27 C, which at tt are the same conditions (about 530 s). The time saved against a7cbbb7 was not
+split between its causes, among them the slow ramp's move into the supply bench and the 3.5%
+shorter simulated time of the centred circuit for the same number of periods. On 2 cores the check would take about 1 hour 45 minutes.

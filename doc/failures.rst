@@ -452,3 +452,14 @@ named, the middle of a steering gate's NMOS stack in the charge cell, floats whi
 in any NAND gate. Fix: the fine sweep starts 1.2 mV from the coarse trip point, straight after
 the 1 mV search. With it the point at 65 C needs no fallback, and at 27 C the model gives the
 same 96396 Hz in range A as before.
+
+The slow ramp stopped again after the frequency was centred
+-----------------------------------------------------------
+
+Shortening the reference resistors from 404 to 392 um, to centre range A on the core's own
+extraction, moved the comparator trips of the supply bench's slow-ramp transient. At ss_cold it
+then stopped with 'timestep too small' at 1.0057 ms, before its end at 1.06 ms, where it had
+stopped only at 1.062 ms before. The cause is the one traced in the CPU time page: a long step
+taken as a trip begins lets Newton run away in the kit's MOS model. Fix: the transient takes steps
+of at most 0.15 us, which ran through at all three corners (0.1 us stopped at 1.036 ms). This is
+a setting found by trial, so the item ramp_crash stays open.

@@ -41,14 +41,19 @@ The subcircuit is `himosc VREF EN RANGE CLK VDD VSS` in `spice/himosc.spice`.
 
 The datasheet, `doc/datasheet.rst`, gives every row with its limit, its figure at each corner,
 the netlist that its bench simulated and its run, with plots and the open items. The figures
-below are from the run of `.ci/run` on a fresh clone of commit a7cbbb7 (`signoff run
+below are from the run of `.ci/run` on a fresh clone of commit f948968 (`signoff run
 signoff/himosc.toml`, SIGNOFF OPEN: the bias ripple row is the one failure, and it is listed).
+Range A at tt, 100.42 kHz, lies 5.4% inside the 95 kHz edge of the freq_a_typ row and 4.6%
+inside its 105 kHz edge.
 Each figure is marked by what simulated it:
 
-- extracted: a whole-circuit bench with the drawn comparator and charge cell from their Magic
-  extraction and the other leaves from their schematics, with the well junction estimates and a
-  40 fF vcap wiring estimate in the core. The timing capacitor stays on its schematic, because the
-  kit's extraction counts its gate area twice (`signoff/pending`, extracted_frequency).
+- schematic, core extracted: a whole-circuit bench with the drawn core (timing capacitor, charge
+  cell and both comparators, `layout/himosc_core.tcl`) from its own extraction and the reference,
+  control, ladder, followers and latch from their schematics, with the well junction estimates
+  one level up. signoff's own table calls these rows "on the schematic", because leaves other
+  than the core are schematic. The own extraction is Magic's netlist with the timing
+  capacitor's gate area taken out of vcap, which the kit's rules count a second time
+  (`signoff/pending`, extracted_frequency).
 - schematic: a block bench on schematics.
 - model: the behavioural model in `model/`, from block benches at the same corner.
 
@@ -57,50 +62,50 @@ and cap bcs, 3.3 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Range A frequency | 95 to 105 kHz at tt | 96.32 kHz | 95.08 kHz | 96.29 kHz | freq_a | extracted | met |
-| Range A at 3.0 V, 27 C | within 20% of typical | 96.32 kHz | 96.93 kHz (+0.6%) | 95.82 kHz (-0.5%) | freq_a | extracted | met |
-| Range B at 3.0 V, 27 C | within 20% of typical | 24.13 kHz | 24.31 kHz (+0.8%) | 23.97 kHz (-0.6%) | range | extracted | met |
-| Range B over range A | 0.2425 to 0.2575 | 0.2505 | 0.2506 | 0.2506 | range | extracted | met |
-| Range B over range A, mismatch | mean +-3 sigma in 0.2425 to 0.2575 | 0.2473 to 0.2539 (30 samples) | | | freq_a | extracted | met |
-| Temperature drift, box, range A | 500 ppm/C | 94 | 178 | 170 | drift | extracted | met |
-| Supply sensitivity, worse range | 1 %/V | 0.233 | 0.224 | 0.232 | supply | extracted | met |
-| Mismatch, sigma over mean | 3% | 2.39% (30 samples) | | | freq_a | extracted | met |
-| Supply current, range A | 8 uA | 4.02 uA | 3.03 uA | 5.28 uA | freq_a | extracted | met |
-| Model frequency against the transistors | 1% | 0.075% | 0.119% | 0.063% | model | model | met |
-| Start-up after a 10 us ramp, worse range | 200 us | 156.6 us | 162.9 us | 155.1 us | startup | extracted | met |
-| Start-up on a 1 ms ramp, from the ramp's start | 1200 us | 906.5 us | 1025.3 us | 902.5 us | startup_ramp | extracted | met |
-| Shortest period after start-up over settled | 0.9 | 0.996 | 0.997 | 0.997 | freq_a, startup, startup_ramp | extracted | met |
-| Shortest half period with EN toggled | 0.9 | 0.993 | 0.996 | 0.993 | enable_toggle | extracted | met |
-| Last period in the frequency window over the window's mean | 1000 ppm | 132 ppm | 132 ppm | 173 ppm | freq_a | extracted | met |
-| Shortest half period after a RANGE switch | 0.9 | 0.9995 | 0.998 | 1.000 | range | extracted | met |
-| Reference start-up, worst of three cases | 40 us | 25.5 us | 27.3 us | 24.7 us | bias_start | schematic | met |
-| Follower phase margin, upper / lower | 60 deg | 85.8 / 85.5 | 85.7 / 85.5 | 85.8 / 85.4 | follower_ac | extracted comparator load | met |
+| Range A frequency | 95 to 105 kHz at tt | 100.42 kHz | 99.08 kHz | 100.45 kHz | freq_a | schematic, core extracted | met |
+| Range A at 3.0 V, 27 C | within 20% of typical | 100.42 kHz | 100.97 kHz (+0.5%) | 99.98 kHz (-0.4%) | freq_a | schematic, core extracted | met |
+| Range B at 3.0 V, 27 C | within 20% of typical | 25.17 kHz | 25.34 kHz (+0.7%) | 25.03 kHz (-0.6%) | range | schematic, core extracted | met |
+| Range B over range A | 0.2425 to 0.2575 | 0.2506 | 0.2508 | 0.2507 | range | schematic, core extracted | met |
+| Range B over range A, mismatch | mean +-3 sigma in 0.2425 to 0.2575 | 0.2463 to 0.2555 (30 samples) | | | freq_a | schematic, core extracted | met |
+| Temperature drift, box, range A | 500 ppm/C | 91 | 175 | 164 | drift | schematic, core extracted | met |
+| Supply sensitivity, worse range | 1 %/V | 0.225 | 0.220 | 0.221 | supply | schematic, core extracted | met |
+| Mismatch, sigma over mean | 3% | 2.41% (30 samples) | | | freq_a | schematic, core extracted | met |
+| Supply current, range A | 8 uA | 4.17 uA | 3.15 uA | 5.47 uA | freq_a | schematic, core extracted | met |
+| Model frequency against the transistors | 1% | 0.079% | 0.132% | 0.064% | model | model | met |
+| Start-up after a 10 us ramp, worse range | 200 us | 145.1 us | 152.0 us | 143.1 us | startup | schematic, core extracted | met |
+| Start-up on a 1 ms ramp, from the ramp's start | 1200 us | 907.9 us | 1021 us | 904.9 us | supply | schematic, core extracted | met |
+| Shortest period after start-up over settled | 0.9 | 0.996 | 0.997 | 0.996 | freq_a, startup, supply | schematic, core extracted | met |
+| Shortest half period with EN toggled | 0.9 | 0.993 | 0.996 | 0.993 | enable_toggle | schematic, core extracted | met |
+| Last period in the frequency window over the window's mean | 1000 ppm | 148 ppm | 120 ppm | 149 ppm | freq_a | schematic, core extracted | met |
+| Shortest half period after a RANGE switch | 0.9 | 0.9994 | 0.9985 | 0.9994 | range | schematic, core extracted | met |
+| Reference start-up, worst of three cases | 40 us | 25.3 us | 26.3 us | 23.9 us | bias_start | schematic | met |
+| Follower phase margin, upper / lower | 60 deg | 85.8 / 85.6 | 85.7 / 85.6 | 85.8 / 85.5 | follower_ac | schematic | met |
 | Capacitor slope, -20 to 27 C / 27 to 85 C | 2550 to 3360 / 2650 to 3410 ppm/C | 2802 / 3258 | 2602 / 3407 | 2686 / 2908 | tcap_cv | schematic | met |
-| Bias line ripple, worse of VDD less pbias and nbias | 0.06 mV | 0.42 mV | 0.40 mV | 0.44 mV | freq_a | extracted | missed |
-| Duty cycle (stretch) | 48.5 to 51.5% | 50.0% | 50.1% | 50.0% | freq_a | extracted | met |
-| Drift (stretch) | 200 ppm/C | 94 | 178 | 170 | drift | extracted | met |
-| VREF current | | 0.84 uA | 0.77 uA | 0.93 uA | freq_a | extracted | printed |
+| Bias line ripple, worse of VDD less pbias and nbias | 0.06 mV | 0.48 mV | 0.45 mV | 0.50 mV | freq_a | schematic, core extracted | missed |
+| Duty cycle (stretch) | 48.5 to 51.5% | 50.0% | 50.1% | 50.0% | freq_a | schematic, core extracted | met |
+| Drift (stretch) | 200 ppm/C | 91 | 175 | 164 | drift | schematic, core extracted | met |
+| VREF current | | 0.84 uA | 0.77 uA | 0.93 uA | freq_a | schematic, core extracted | printed |
 
-The slow-ramp run, the first of the supply bench's two transients, ends at 1.06 ms, because at
-ss_cold ngspice stopped with 'timestep too small' at 1.062 ms in an earlier run
-(`doc/failures.rst`, open item ramp_crash). The model's edge deck
-now starts from the stopped circuit; in the CI run of a7cbbb7 the model bench
-gives the same errors (0.075 / 0.119 / 0.063%) with no transient fallback.
+The slow-ramp run, the first of the supply bench's two transients, ends at 1.06 ms and takes
+steps of at most 0.15 us, because at ss_cold ngspice stopped with 'timestep too small' at a
+comparator trip with other steps (`doc/cpu_time.rst`, open item ramp_crash). In the same CI run
+the model bench gives errors of 0.079 / 0.132 / 0.064% with no transient fallback.
 
 The timing capacitor, the charge cell and the comparator are drawn (layout/) and sign off on
-their own (`signoff run` of each configuration in the CI run of a7cbbb7), each with zero DRC errors,
-an LVS match and rows on its extracted netlist: the
-capacitor's hot-half slope and the sum of its parts (`signoff/himosc_tcap.toml`), the range B over
-range A source current, 0.2455 at tt against 0.2425 to 0.2475 (`signoff/himosc_charge.toml`), and
-the range A decision at V_TH, 289.6 ns at tt against 300 ns (`signoff/himosc_comparator.toml`).
-The core places and wires the three cells (`layout/himosc_core.tcl`, `doc/core_layout.rst`,
-pictured in `doc/himosc_core_layout.png`) and signs off as one block (`signoff/himosc_core.toml`)
-with zero DRC errors, an LVS match and the same source current ratio through the core, 0.2455 at
-tt. It signs off on its own extraction, in which `make extraction` takes out of vcap the timing
-capacitor's gate area that Magic counts twice. The whole-circuit benches do not simulate the
-assembled core yet. The crossed corners were run outside CI
-(`doc/crossed_corners.rst`), and the model's records (temperature sweep, jitter, yield) are in
-`doc/model.rst`. The list of open items is `signoff/pending`, which CI prints.
+their own (`signoff run` of each configuration in the same CI run), each with zero DRC errors, an
+LVS match and rows on its extracted netlist: the capacitor's hot-half slope and the sum of its
+parts (`signoff/himosc_tcap.toml`), the range B over range A source current
+(`signoff/himosc_charge.toml`), and the range A decision at V_TH
+(`signoff/himosc_comparator.toml`). The core places and wires the three cells
+(`layout/himosc_core.tcl`, `doc/core_layout.rst`, pictured in `doc/himosc_core_layout.png`) and
+signs off as one block (`signoff/himosc_core.toml`) with zero DRC errors, an LVS match and the
+same source current ratio through the core. Every whole-circuit bench simulates the core's own
+extraction (`make extraction`). On Magic's netlist of the core as it comes, in which the
+capacitor's gate area is counted twice on vcap, range A at tt is 97.13 kHz against 100.42 kHz on the own extraction (`make freq`, which
+runs freq_a at tt, 3.0 V and 27 C on both netlists side by side, and `make check`). The crossed
+corners were run outside CI (`doc/crossed_corners.rst`), and the model's records (temperature
+sweep, jitter, yield) are in `doc/model.rst`. The list of open items is `signoff/pending`, which
+CI prints.
 
 ## Tools
 
@@ -118,13 +123,14 @@ Two commands do all the set-up and checking:
     make          # netlists every leaf, draws the layouts into build/gds and prints the range A frequency at tt
     make check    # the unit tests, the own LU.b and wide-metal spacing checks, then signoff run on every configuration in signoff/
 
-`make` runs freq_a once at tt, 3.0 V and 27 C without the mismatch samples (about 3 minutes on
-one core) and ends with a line that gives range A and the leaves that were extracted. It prints
-every row that the run touches, the listed bias ripple miss among them, and exits 0 whenever a
-frequency came out, because the rows are judged by `make check`.
+`make` runs freq_a at tt, 3.0 V and 27 C without the mismatch samples, on the core's own
+extraction and on Magic's netlist side by side (about 2 minutes on two cores), and ends with a
+line that gives range A on each and what was simulated. It prints every row that the first run
+touches, the listed misses among them, and exits 0 whenever both runs gave a frequency, because
+the rows are judged by `make check`.
 
 The test command is `make check`, which `.ci/run` calls. A whole `make check` takes
-about 38 minutes on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
+about 28 minutes on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
 `signoff sim signoff/himosc.toml BENCH --corner tt --samples 0`.
 
 Records too long for CI are make targets written up in `doc/model.rst`: `make model-sweep`
