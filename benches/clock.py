@@ -108,6 +108,20 @@ def settled_periods(rises, falls, count):
 
 
 RIPPLE_NODES = ("pbias", "nbias", "vth", "vtl")
+PRINTED_NODES = ("pcasc", "ncasc")
+
+
+STEP_SPAN = 1e-6
+
+
+def edge_step(time, value, edges, span):
+    """Largest change of a signal's mean over a span before and after each edge."""
+    if len(edges) == 0:
+        raise MeasureError("no CLK edge to take a threshold step at")
+    if edges[0] - span < time[0] or edges[-1] + span > time[-1]:
+        raise MeasureError("a CLK edge lies too close to the end of the record for its threshold step")
+    return max(abs(average(time, value, edge, edge + span) - average(time, value, edge - span, edge))
+               for edge in edges)
 
 
 def shortest_period(rises, settled):
@@ -118,9 +132,9 @@ def shortest_period(rises, settled):
 
 
 def freq_a(folder, vdd, count=4):
-    """Range A frequency, duty, currents, bias line ripple and the shortest period after EN, then the ratio to range B."""
+    """Range A frequency, duty, currents, bias line ripple and threshold steps over one window, then the ratio to range B."""
     time, wave = read_columns(os.path.join(folder, "freq_a.txt"),
-                              ["clk", "idd", "iref", *RIPPLE_NODES, "vdd", "range"])
+                              ["clk", "idd", "iref", *RIPPLE_NODES, "vdd", "range", *PRINTED_NODES])
     rises, falls = edges(time, wave["clk"], vdd)
     spans = split_by_level(time, wave["range"], vdd)
     if len(spans) != 2 or spans[0][2] or not spans[1][2]:
@@ -137,15 +151,25 @@ def freq_a(folder, vdd, count=4):
              fmt("iref_ua", -1e6 * average(time, wave["iref"], start, stop)),
              fmt("min_period_ratio", shortest_period(rises_a, (stop - start) / count))]
 
-    # Take the ripple over the last half of the measured periods, after the reference has settled,
-    # and pbias against VDD, the gate drive of the PMOS mirrors, so that the fixture's supply droop
-    # at a CLK edge does not count.
-    settled_start = measured[count // 2]
+    # Take the ripple over the same window as the frequency, and pbias against VDD, the gate drive
+    # of the PMOS mirrors, so that the fixture's supply droop at a CLK edge does not count.
     lines_mv = {node: wave[node] for node in RIPPLE_NODES}
     lines_mv["pbias"] = wave["vdd"] - wave["pbias"]
-    ripple = {node: 1e3 * peak_to_peak(time, lines_mv[node], settled_start, stop) for node in RIPPLE_NODES}
+    ripple = {node: 1e3 * peak_to_peak(time, lines_mv[node], start, stop) for node in RIPPLE_NODES}
     lines += [fmt(f"ripple_{node}_mv", ripple[node]) for node in RIPPLE_NODES]
     lines.append(fmt("ripple_bias_mv", max(ripple["pbias"], ripple["nbias"])))
+
+    # cascode lines, printed alone
+    printed = {node: wave[node] for node in PRINTED_NODES}
+    printed["pcasc"] = wave["vdd"] - wave["pcasc"]
+    lines += [fmt(f"ripple_{node}_mv", 1e3 * peak_to_peak(time, printed[node], start, stop)) for node in PRINTED_NODES]
+
+    # threshold steps across the CLK edges of the window
+    window_edges = np.sort(np.concatenate((measured[:-1], falls[(falls > start) & (falls < stop)])))
+    steps = {node: 1e3 * edge_step(time, wave[node], window_edges, STEP_SPAN) for node in ("vth", "vtl")}
+    lines += [fmt(f"step_{node}_mv", steps[node]) for node in ("vth", "vtl")]
+    lines.append(fmt("step_threshold_mv", max(steps.values())))
+    lines.append(fmt("window_start_us", 1e6 * start))
 
     period_b = period_after(rises, falls, switch)
     return lines + [fmt("freq_b_hz", 1 / period_b), fmt("ratio_ba", (stop - start) / count / period_b)]

@@ -9,6 +9,7 @@ vsupply vdd_src 0 {vdd}
 * trip begins can let Newton run away in the kit's MOS model (doc/cpu_time.rst).
 .option chgtol=1e-14
 .save v(CLK) i(vsupply) i(vref) v(xdut.pbias) v(xdut.nbias) v(xdut.vth) v(xdut.vtl) v(VDD) v(RANGE)
+.save v(xdut.pcasc) v(xdut.ncasc)
 .control
 set num_threads=1
 
@@ -53,6 +54,6 @@ while now < 390u
   stop when time > $stop_time
   resume
 end
-wrdata freq_a.txt v(CLK) i(vsupply) i(vref) v(xdut.pbias) v(xdut.nbias) v(xdut.vth) v(xdut.vtl) v(VDD) v(RANGE)
+wrdata freq_a.txt v(CLK) i(vsupply) i(vref) v(xdut.pbias) v(xdut.nbias) v(xdut.vth) v(xdut.vtl) v(VDD) v(RANGE) v(xdut.pcasc) v(xdut.ncasc)
 .endc
 .end

@@ -39,6 +39,7 @@ def write_freq_a(path, time, clk, idd=None, iref=None, lines=None, period_b=40e-
     lines = lines or {}
     nodes = [lines.get(node, zero + level) for node, level in zip(clock.RIPPLE_NODES, (2.0, 0.7, 0.7, 0.4))]
     vectors = [clk, zero if idd is None else idd, zero if iref is None else iref, *nodes, lines.get("vdd", zero + VDD)]
+    printed = [lines.get(node, zero + level) for node, level in zip(clock.PRINTED_NODES, (2.4, 0.9))]
 
     # switch to range B after the last sample, each other vector holding its last value and the
     # clock ending its cut phase 3 us later
@@ -48,8 +49,9 @@ def write_freq_a(path, time, clk, idd=None, iref=None, lines=None, period_b=40e-
     if clk[-1] > VDD / 2:
         clk_b = VDD - clk_b
     vectors = [np.concatenate((clk, clk_b))] + [np.concatenate((v, np.full_like(time_b, v[-1]))) for v in vectors[1:]]
+    printed = [np.concatenate((v, np.full_like(time_b, v[-1]))) for v in printed]
     control = np.concatenate((zero, np.full_like(time_b, VDD)))
-    write(path / "freq_a.txt", np.concatenate((time, time_b)), *vectors, control)
+    write(path / "freq_a.txt", np.concatenate((time, time_b)), *vectors, control, *printed)
 
 
 # freq_a on a known clock and supply current
@@ -102,17 +104,19 @@ def test_freq_a_too_few_periods(tmp_path):
         clock.freq_a(str(tmp_path), VDD)
 
 
-# ripple counts only the last two measured periods, each line on its own
+# ripple counts the measured window alone, each line on its own
 def test_freq_a_ripple(tmp_path):
     time = grid(120e-6)
     clk = square(time, 10e-6, 0.5, start=5e-6)
     start = 55e-6
     pbias = 2.0 + 1e-3 * np.sin(2 * np.pi * time / 10e-6)
     nbias = 0.7 + np.where((time > start + 22e-6) & (time < start + 23e-6), 3e-3, 0.0)
+    nbias += np.where((time > 40e-6) & (time < 41e-6), 5e-3, 0.0)
     vth = 0.7 + np.where(time < 20e-6, 0.05, 0.0)
     vtl = 0.4 - np.where((time > start + 31e-6) & (time < start + 32e-6), 0.5e-3, 0.0)
     write_freq_a(tmp_path, time, clk, lines={"pbias": pbias, "nbias": nbias, "vth": vth, "vtl": vtl})
     values = dict(line.split(" = ") for line in clock.freq_a(str(tmp_path), VDD))
+    assert float(values["window_start_us"]) == pytest.approx(55.0, abs=0.01)
     assert float(values["ripple_pbias_mv"]) == pytest.approx(2.0, rel=1e-3)
     assert float(values["ripple_nbias_mv"]) == pytest.approx(3.0, rel=1e-3)
     assert float(values["ripple_vth_mv"]) == pytest.approx(0.0, abs=1e-9)
@@ -120,18 +124,39 @@ def test_freq_a_ripple(tmp_path):
     assert float(values["ripple_bias_mv"]) == pytest.approx(3.0, rel=1e-3)
 
 
-# settling in the first measured periods and a supply droop that pbias follows are no ripple
-def test_freq_a_ripple_ignores_settling_and_droop(tmp_path):
+# a supply droop that pbias follows is no ripple, and a line still settling in the window is
+def test_freq_a_ripple_droop_and_settling(tmp_path):
     time = grid(120e-6)
     clk = square(time, 10e-6, 0.5, start=5e-6)
     droop = np.where(np.mod(time - 5e-6, 10e-6) < 20e-9, -0.4e-3, 0.0)
     vdd = VDD + droop
-    pbias = 2.0 + droop + 0.5e-3 * np.exp(-(time - 55e-6) / 3e-6) * (time > 55e-6)
-    nbias = 0.7 + np.where((time > 60e-6) & (time < 61e-6), 2e-3, 0.0)
+    pbias = 2.0 + droop
+    nbias = 0.7 + 0.5e-3 * np.exp(-(time - 55e-6) / 3e-6) * (time > 55e-6)
     write_freq_a(tmp_path, time, clk, lines={"pbias": pbias, "nbias": nbias, "vdd": vdd})
     values = dict(line.split(" = ") for line in clock.freq_a(str(tmp_path), VDD))
     assert float(values["ripple_pbias_mv"]) < 0.002
-    assert float(values["ripple_nbias_mv"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(values["ripple_nbias_mv"]) == pytest.approx(0.5, rel=2e-3)
+
+
+# threshold steps: the change of each threshold's 1 us mean across the CLK edges of the window
+def test_freq_a_threshold_step(tmp_path):
+    time = grid(120e-6)
+    clk = square(time, 10e-6, 0.5, start=5e-6)
+    vth = 0.75 + np.where(clk > VDD / 2, 2e-3, 0.0)
+    vth[(time > 30e-6) & (time < 31e-6)] += 0.1
+    write_freq_a(tmp_path, time, clk, lines={"vth": vth})
+    values = dict(line.split(" = ") for line in clock.freq_a(str(tmp_path), VDD))
+    assert float(values["step_vth_mv"]) == pytest.approx(2.0, rel=1e-2)
+    assert float(values["step_vtl_mv"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(values["step_threshold_mv"]) == pytest.approx(2.0, rel=1e-2)
+
+
+def test_edge_step_needs_room():
+    time = grid(10e-6)
+    with pytest.raises(clock.MeasureError, match="too close"):
+        clock.edge_step(time, np.zeros_like(time), np.array([9.5e-6]), 1e-6)
+    with pytest.raises(clock.MeasureError, match="no CLK edge"):
+        clock.edge_step(time, np.zeros_like(time), np.array([]), 1e-6)
 
 
 def test_missing_file(tmp_path):
@@ -270,7 +295,8 @@ def ratio_case(tmp_path, period_a, period_b, first_low=True, stop=110e-6):
     write_freq_a(tmp_path, time, square(time, period_a, 0.5, 5e-6), period_b=period_b)
     if not first_low:
         table = np.loadtxt(tmp_path / "freq_a.txt")
-        table[:, -1] = VDD - table[:, -1]
+        control = 2 * (len(clock.RIPPLE_NODES) + 5) - 1
+        table[:, control] = VDD - table[:, control]
         np.savetxt(tmp_path / "freq_a.txt", table)
     return dict(line.split(" = ") for line in clock.freq_a(str(tmp_path), VDD))
 
