@@ -290,7 +290,9 @@ rough, and simulated nothing.
        ``freq_a`` prints ``settle_ppm``, the last measured period against the mean of the four,
        and the row ``freq_settled`` holds it under 1000 ppm at every corner (132 / 132 / 173 ppm
        in the CI run of a7cbbb7 at tt / ss_cold / ff_hot)
-     - open in part (``ripple_window``): the ripple is still taken over the last two periods
+     - closed: ``freq_a`` takes the frequency, duty, currents and ripple over one window of four
+       periods from the first rising edge past the 50 us start-up budget, and prints its start
+       (``window_start_us``)
    * - 26
      - The ripple row names only VDD less pbias and nbias. V_TH and V_TL (a 1 mV step is 0.33% of
        the window), the cascode lines and the comparators' local pbias copies are not held.
@@ -298,8 +300,10 @@ rough, and simulated nothing.
      - Hold V_TH and V_TL by the row too, print VDD less pcasc, ncasc and the local copies, and
        keep absolute pbias printed. VDD less pbias was accepted as the right quantity for PMOS
        mirrors, and the reason is in the row's text.
-     - ``freq_a``
-     - open (``ripple_coverage``)
+     - ``freq_a``: the row ``threshold_step`` holds the change of V_TH and V_TL across each CLK
+       edge of the window at 0.35 mV (0.1% of the period), and ``ripple_pcasc_mv`` and
+       ``ripple_ncasc_mv`` are printed
+     - open in part (``ripple_coverage``): the comparators' local copies are not printed
    * - 27
      - The detector releases at 2.57 V at ss_cold, 130 mV under 2.7 V, and a miss means no clock
        at all. A rough mismatch estimate gives a sigma of 4 to 8 mV, mainly from MV1, MV4 and MV5.
