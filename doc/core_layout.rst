@@ -106,7 +106,9 @@ capacitance (87.433 aF/um2), while the MOS model already holds it. On the timing
 21 PMOS and 1 NMOS of 10 x 10 um that is 192.35 fF from vcap to VSS. ``make extraction`` runs
 ``layout/core_extraction.py``, which takes that term out of Magic's netlist and writes
 ``build/extracted/himosc_core_own.spice``. vcap to VSS falls from 286.97 to 94.62 fF, and the
-netlist keeps 2,704 fF, 93% of Magic's, where signoff requires half. The rules' perimeter term
+netlist keeps 2,704 fF, 93% of Magic's, where signoff requires half. The script also drops the
+17 dummies and writes identical devices in parallel as one device with m, which leaves 241 of
+292 MOS devices and saves simulation time (CPU time page). The rules' perimeter term
 (44.537 aF/um) is left in, because it falls on the poly around the channel and on no gate edge:
 a test extraction of 10 x 10 and 5 x 10 um devices differed by exactly the area term. The
 model has no gate-to-bulk overlap, so the poly around the channel is real wiring. The input

@@ -341,6 +341,41 @@ of 0.1 us it stopped at 1.036 ms, with ``chgtol=1e-14`` or ``maxord=2`` at 1.005
 0.15 us it ran through at ss_cold, tt and ff_hot. The bench takes 0.15 us steps since, a setting
 that runs on this circuit and no cure of the cause (open item ramp_crash).
 
+Dummies and parallel devices in the core's extraction
+-----------------------------------------------------
+
+Magic's netlist of the core holds each drawn device on its own: 292 MOS devices, among them 17
+dummies whose four terminals sit on one net and groups of identical devices in parallel (the 21
+PMOS of the timing capacitor, the halves of the input pairs, the MOS capacitors of the bias
+lines). ``layout/core_extraction.py`` now drops the dummies and writes each parallel group as one
+device with m, its diffusion areas averaged, which leaves 241. The kit scales current, charge and
+mismatch with m, and the core's own configuration still matches its schematic (``signoff run
+signoff/himosc_core.toml``, core_ratio_src_ba the same to 1e-8). The ``freq_a`` deck at tt,
+3.0 V and 27 C on commit cac4745, run on both netlists side by side with other runs on the
+machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core netlist
+     - CPU s
+     - freq_hz
+     - settle_ppm
+     - ripple_bias_mv
+   * - 292 devices
+     - 116.3
+     - 100419
+     - 147.5
+     - 0.60601
+   * - 241 devices
+     - 105.2
+     - 100419
+     - 151.4
+     - 0.60599
+
+That is 9.5% less CPU time. The mismatch samples draw other numbers for the merged devices, so
+their fixed-seed figures are a new estimate of the same spread.
+
 Run times
 ---------
 

@@ -46,3 +46,35 @@ def test_scale_letters():
     assert core_extraction.value("1.5p") == pytest.approx(1.5e-12)
     assert core_extraction.value("2meg") == pytest.approx(2e6)
     assert core_extraction.value("3e-15") == pytest.approx(3e-15)
+
+
+MERGE = """.subckt cell a b g VSS
+X0 a g b VSS sg13_hv_nmos ad=1p as=2p pd=4u ps=6u w=2u l=4u
+X1 b g a VSS sg13_hv_nmos ad=3p as=1p pd=5u ps=3u w=2u l=4u
+X2 VSS VSS VSS VSS sg13_hv_nmos ad=1p as=1p pd=4u ps=4u w=2u l=4u
+X3 a g b VSS sg13_hv_nmos ad=0 as=0 pd=0 ps=0 w=2u l=4u
+X4 a g b VSS sg13_hv_nmos ad=1p as=2p pd=4u ps=6u w=2u l=2u
+C0 a VSS 1f
+.ends
+"""
+
+
+def test_dummies_dropped_and_parallel_devices_merged():
+    print("two parallel devices either way round, a dummy, a zero-area twin and a shorter twin")
+    out, dummies, merged = core_extraction.merge_parallel(MERGE.splitlines(True))
+    assert dummies == 1 and merged == 1
+    devices = {line.split()[0]: line.split() for line in out if line.startswith("X")}
+    assert sorted(devices) == ["X0", "X3", "X4"]
+    size = core_extraction.parameters(devices["X0"][6:])
+    assert size["m"] == "2"
+    # X1 runs the other way round, so its as is X0's ad side
+    assert core_extraction.value(size["ad"]) == pytest.approx(1e-12)
+    assert core_extraction.value(size["as"]) == pytest.approx(2.5e-12)
+    assert core_extraction.value(size["ps"]) == pytest.approx(5.5e-6)
+    assert "C0 a VSS 1f" in "".join(out)
+
+
+def test_device_with_m_is_refused():
+    lines = [line.replace("l=2u", "l=2u m=2") for line in MERGE.splitlines(True)]
+    with pytest.raises(core_extraction.ExtractionError, match="already has m"):
+        core_extraction.merge_parallel(lines)
