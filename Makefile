@@ -35,9 +35,9 @@ build/gds/%.gds: layout/%.tcl
 	@test -s build/gds/$*.magic/$*.gds || { echo "Magic wrote no GDS for $* (build/gds/$*.magic/magic.log)"; exit 1; }
 	mv build/gds/$*.magic/$*.gds $@
 
-# cells drawn by the shared row planner
-ROWS := himosc_comparator himosc_charge
-$(ROWS:%=build/gds/%.gds): layout/rows.tcl
+# cells drawn by the row planners
+build/gds/himosc_comparator.gds: layout/rows.tcl
+build/gds/himosc_charge.gds: layout/compact.tcl
 
 # the core places the drawn cells from their GDS files
 $(CORE): $(LAYOUTS)

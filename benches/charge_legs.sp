@@ -129,6 +129,10 @@ let vdump_max_v = vecmax(vdump)
 let vds_nunit_v = v(nunit)[5]
 
 * measure leakage in range B with every device on vcap off
+* The default gmin of 1e-12 S across each junction passes a thousand times the femtoamperes
+* measured here, and with a mirror off it holds the source stack's middle nodes (sm), which only
+* leakage sets, away from their level, so that Newton fails on them. Take these cases at 1e-16 S.
+option gmin=1e-16
 alter rnlink = 1e12
 alter rnoff = 1
 alter vq dc = 0
@@ -151,6 +155,7 @@ let ileak_dis_na = leak_discharge*1e9
 let ileak_chg_na = leak_charge*1e9
 
 * check the clamp with stop high and the sink bias off
+option gmin=1e-12
 alter rnlink = 1e12
 alter rnoff = 1
 alter vq dc = 0

@@ -463,3 +463,68 @@ stopped only at 1.062 ms before. The cause is the one traced in the CPU time pag
 taken as a trip begins lets Newton run away in the kit's MOS model. Fix: the transient takes steps
 of at most 0.15 us, which ran through at all three corners (0.1 us stopped at 1.036 ms). This is
 a setting found by trial, so the item ramp_crash stays open.
+
+The cascode gate filter floated
+-------------------------------
+
+The first gate filter on the source cascodes fed pcgate from pcasc through a PMOS with its gate on
+VSS. pcasc sits 0.5 V above VSS at ss_cold and 1.0 V at tt, 2 V under the device's well, so the
+body effect held it off and pcgate floated: seven operating points of charge_legs came from the
+transient fallback and read 151 nA per leg pair against 398 nA, and core_legs at ss_cold read
+0.04 nA. An NMOS with its gate on VDD alone conducts at every corner while running, but pcasc
+rests at VDD while stopped, where it is off, so the whole circuit's operating point failed
+instead. Fix: pcgate is fed by an NMOS and a PMOS in parallel (MRPC and MRPCP), and every operating
+point of charge_legs, core_legs and freq_a at tt, ss_cold and ff_hot converges without the
+fallback.
+
+The source mirror off case lost source stepping
+-----------------------------------------------
+
+In the leakage case of charge_legs the source mirror is held off with stop low, so the middle
+nodes sm1 to sm5 lie between two off unit halves and only femtoamperes set them. gmin stepping
+failed there before the filters too, and source stepping found the point. With the filters it
+failed as well, because the series devices are off at the low supplies of source stepping, and
+the transient fallback read 88 pA against 0.03 pA. A 100 Gohm resistor from each sm to VDD made
+gmin stepping converge, which located the node. The chip never holds the mirror off with stop low,
+where the stop ties hold these nodes, so the state exists in the bench alone. Fix: charge_legs takes
+its two leakage cases at gmin 1e-16 S, where the default 1e-12 S across every junction would carry
+a thousand times the leakage measured, and Newton then converges directly at every corner.
+
+Capacitors on pgate slowed the reference
+----------------------------------------
+
+The first filter on the source mirror gates carried 200 um2 of MOS capacitor on pgate besides the
+mirror gates themselves. The reference then settled more slowly through pbias, and in freq_a at tt
+VDD less pbias drifted by 0.47 mV over the window against 0.21 mV before the filters, so the row's
+figure stayed at 0.60 mV although the edge spikes fell from 0.27 to 0.10 mV. Fix: pgate carries
+the mirror gates alone (about 0.8 pF), which the 0.3/2 um series device settles in 0.1 to 0.2 us,
+and the drift fell to 0.27 mV.
+
+The cascode gate ran beside a steering gate
+-------------------------------------------
+
+With the NMOS of the pcgate filter at the right of the sink capacitor row, the planner ran pcgate's
+Metal4 column from that row up through the steering rows, where it took 0.66 fF from snkr and
+0.63 fF from vcap. Each steering edge then stepped pcgate by 4.2 mV, and VDD less pcasc rippled by
+2.63 mV at tt against 0.94 mV before. Fix: the NMOS sits at the left end of the row and pcgate's
+column runs with the bias columns at the left edge, after which VDD less pcasc is 1.19 mV.
+
+The gate filters left the reference's settling and the supply dip
+-----------------------------------------------------------------
+
+The fourth attempt at the bias ripple row put the charge cell's mirror and cascode gates behind
+gate filters. In freq_a on the core's own extraction the row's figure fell from 0.606 to 0.371 mV
+at tt (0.304 at ss_cold, 0.445 at ff_hot), the edge spikes on VDD less pbias from 0.27 to 0.10 mV
+and those on nbias from 0.21 to 0.02 mV, and the nbias ripple is 0.058 to 0.080 mV. The row is
+still missed, for two causes that the filters cannot reach. The reference settles with a time
+constant of about 6 us and still moves VDD less pbias by 0.21 to 0.34 mV through the window. At each
+CLK edge the fixture's supply dips by 0.4 to 0.5 mV for about 3 ns, pbias follows it only in
+part, and a step of about 0.06 mV is left that decays over 1 us. A scratch copy of freq_a at tt
+that fed the threshold followers an ideal copy of pbias gave the same edge steps, so they come
+from the core, through the comparators' own pbias devices or the supply dip.
+
+The cascode lines, which the row does not hold, ripple by 1.1 to 2.1 mV. At each steering edge the
+sink cascodes' drains (nc) step between dump and vcap and put about 1 fC on ncgate, 2.6 mV at tt,
+and the filter passes it on to ncasc within the phase, where the bias leaf takes about 3 us to
+restore it. A filter slow enough to hold that charge off ncasc would hold the step on ncgate
+through the phase.

@@ -14,12 +14,11 @@ foreach cell {himosc_tcap himosc_charge himosc_comparator} {
 # charge cell's vcap track lies on the trunk, and the capacitor sits under the charge cell with
 # its vcap bus at the gap between the columns. Room for the trim array is left to its right.
 set inst(tcap) {himosc_tcap 270 151.29 6.12}
-set inst(charge) {himosc_charge {} 159.78 51.4}
 set inst(cmph) {himosc_comparator {} 22 135.35}
 set inst(cmpl) {himosc_comparator v 22 135.05}
-set width 305.94
 set height 270.4
 set gap 110.15
+set axis 135.05
 
 proc rect {layer x0 y0 x1 y1} {
   box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -55,6 +54,13 @@ proc land {name x y {top metal4}} {
   return $box
 }
 
+# drop a via4 onto a charge cell port, the top of one of its Metal4 columns
+proc charge_landing {net} {
+  set box [area charge {*}$::charge_port($net)]
+  rect via4 {*}$box
+  return $box
+}
+
 # run a line from a landing out to x, or up or down to y
 proc across {layer box x} {
   lassign $box x0 y0 x1 y1
@@ -82,6 +88,33 @@ proc edge_box {box side} {
 }
 set ports {vcap vth vtl S R q qb pbias pcasc nbias ncasc rng rngb stop stopb tail_h tail_l VDD VSS}
 
+# port boxes of the charge cell, which its planner puts on the tops of its Metal4 columns
+proc port_box {cell net} {
+  load $cell
+  box 0 0 0 0
+  findlabel $net
+  return [box_um]
+}
+proc box_um {} {
+  set saved [units]
+  units microns
+  set values [box values]
+  units {*}$saved
+  return $values
+}
+foreach net {vcap q qb pbias pcasc nbias ncasc rngb stop VDD VSS} {
+  set charge_port($net) [port_box himosc_charge $net]
+}
+load himosc_charge
+select top cell
+set charge_extent [box_um]
+
+# the charge cell right of the comparators' column, its vcap port on the trunk's axis
+set charge_x [expr {$gap + 1.85 - [lindex $charge_extent 0]}]
+set charge_y [expr {$axis - [lindex $charge_port(vcap) 1]}]
+set inst(charge) [list himosc_charge {} $charge_x $charge_y]
+set width [expr {ceil(($charge_x + [lindex $charge_extent 2] + 1.0) * 10) / 10.0}]
+
 # place the cells
 load himosc_core
 foreach name {tcap charge cmph cmpl} {
@@ -100,7 +133,7 @@ set input_h [land cmph 26.08 24.05]
 set input_l [land cmpl 26.08 23.05]
 set bar [list [lindex $input_h 0] [lindex [area cmpl 0 24.35 0 24.35] 1] [lindex $input_h 2] [lindex $input_h 3]]
 rect metal4 {*}$bar
-set cap_track [land charge 2.5 83.65 metal5]
+set cap_track [charge_landing vcap]
 set trunk [list [lindex $bar 0] [lindex $cap_track 1] [lindex $cap_track 2] [lindex $cap_track 3]]
 rect metal5 {*}$trunk
 rect via4 [lindex $bar 0] [lindex $trunk 1] [lindex $bar 2] [lindex $trunk 3]
@@ -111,13 +144,6 @@ foreach y {10 25 40} {
   rect via3 $gap $y [expr {$gap + 0.3}] [expr {$y + 0.3}]
 }
 pin vcap metal4 [edge_box $branch bottom]
-
-# tie the capacitor's VSS bus to the charge cell's VSS track above it
-set tie [land charge 32.0 19.55]
-along metal4 $tie 10
-foreach y {10 25 40} {
-  rect via3 [lindex $tie 0] $y [lindex $tie 2] [expr {$y + 0.3}]
-}
 
 # thresholds: Metal5 from each comparator's threshold input to the left edge, between VSS shields
 set threshold_h [land cmph 25.3 23.05 metal5]
@@ -162,36 +188,42 @@ foreach {net spine track} $rails {
   pin $net metal4 [edge_box $rail($net) top]
 }
 
-# extend the VSS rail down to the lowest shield and tie the shields to it
+# extend the VSS rail down past the lowest shield to the capacitor's tie, and tie the shields to it
+set capacitor_tie 60.0
 lassign $rail(VSS) x0 y0 x1 y1
-foreach shield $shields { set y0 [expr {min($y0, [lindex $shield 1])}] }
+set y0 $capacitor_tie
 set rail(VSS) [list $x0 $y0 $x1 $y1]
 rect metal4 {*}$rail(VSS)
 foreach shield $shields {
   rect via4 $x0 [lindex $shield 1] $x1 [lindex $shield 3]
 }
 
-# shared nets into the charge cell: Metal5 from the rail along the charge cell's own track
-# net, its spine in the charge cell, and the track
-foreach {net spine track} {VSS -18 89.65 VDD -23 111.15 pcasc -20 151.85 pbias -19 171.55} {
-  set landing [land charge [expr {$spine + 0.5}] $track metal5]
+# shared nets into the charge cell: Metal5 from the comparators' rail to the charge cell's port
+foreach net {VSS VDD pcasc pbias rngb} {
+  set landing [charge_landing $net]
   lassign $rail($net) x0 y0 x1 y1
   rect metal5 $x0 [lindex $landing 1] [lindex $landing 2] [lindex $landing 3]
   rect via4 $x0 [lindex $landing 1] $x1 [lindex $landing 3]
 }
 
-# rngb runs over its own track of comparator H, then down the charge cell's rngb spine
-set from [area cmph -16.5 43.75 -16.2 44.05]
-rect via4 {*}$from
-set landing [land charge -25.5 110.15]
-across metal5 $from [lindex $landing 2]
-lassign $landing x0 y0 x1 y1
-rect metal4 $x0 $y0 $x1 [lindex $from 3]
-rect via4 $x0 [lindex $from 1] $x1 [lindex $from 3]
+# the capacitor's VSS bus: Metal5 from the VSS rail under the charge cell, then Metal4 down the bus
+set tie_x 191.78
+rect metal5 [lindex $rail(VSS) 0] $capacitor_tie [expr {$tie_x + 0.3}] [expr {$capacitor_tie + 0.3}]
+rect via4 [lindex $rail(VSS) 0] $capacitor_tie [lindex $rail(VSS) 2] [expr {$capacitor_tie + 0.3}]
+rect via4 $tie_x $capacitor_tie [expr {$tie_x + 0.3}] [expr {$capacitor_tie + 0.3}]
+rect metal4 $tie_x 10 [expr {$tie_x + 0.3}] [expr {$capacitor_tie + 0.3}]
+foreach y {10 25 40} {
+  rect via3 $tie_x $y [expr {$tie_x + 0.3}] [expr {$y + 0.3}]
+}
 
-# charge cell ports: Metal5 over their own tracks to the right edge
-foreach {net spine track} {q -39 70.45 qb -40 65.45 stop -24 71.45 nbias -21 4.35 ncasc -22 3.35} {
-  set landing [land charge [expr {$spine + 0.5}] $track metal5]
+# charge cell ports to the right edge on Metal5, and the sink bias lines to the left edge
+foreach net {nbias ncasc} {
+  set landing [charge_landing $net]
+  across metal5 $landing 0
+  pin $net metal5 [edge_box $landing left]
+}
+foreach net {q qb stop} {
+  set landing [charge_landing $net]
   across metal5 $landing $width
   pin $net metal5 [edge_box $landing right]
 }

@@ -51,9 +51,9 @@ def nand(prefix, x, y, a, b, out):
     mos("nmos", f"{prefix}N2", x, y + 200, GATE_W, 0.45, f"{prefix.lower()}m", b, "VSS", "VSS")
 
 
-def inverter(prefix, x, y, a, out, w=GATE_W):
-    mos("pmos", f"{prefix}P", x, y, w, 0.45, out, a, "VDD", "VDD")
-    mos("nmos", f"{prefix}N", x, y + 100, w, 0.45, out, a, "VSS", "VSS")
+def inverter(prefix, x, y, a, out, w=GATE_W, l=0.45):
+    mos("pmos", f"{prefix}P", x, y, w, l, out, a, "VDD", "VDD")
+    mos("nmos", f"{prefix}N", x, y + 100, w, l, out, a, "VSS", "VSS")
 
 
 # Leg 1, the one range B keeps, is 2.5% weaker, because the comparator delays scale by about 3.5
@@ -64,16 +64,16 @@ def unit_width(leg):
 
 def source_unit(suffix, x, y, drain):
     w = unit_width(suffix)
-    mos("pmos", f"MPU{suffix}A", x, y, w, 10, f"sm{suffix}", "pbias", "VDD", "VDD")
-    mos("pmos", f"MPU{suffix}B", x, y + 100, w, 10, f"sa{suffix}", "pbias", f"sm{suffix}", "VDD")
-    mos("pmos", f"MPC{suffix}", x, y + 200, 2, 2, drain, "pcasc", f"sa{suffix}", "VDD")
+    mos("pmos", f"MPU{suffix}A", x, y, w, 10, f"sm{suffix}", "pgate", "VDD", "VDD")
+    mos("pmos", f"MPU{suffix}B", x, y + 100, w, 10, f"sa{suffix}", "pgate", f"sm{suffix}", "VDD")
+    mos("pmos", f"MPC{suffix}", x, y + 200, 2, 2, drain, "pcgate", f"sa{suffix}", "VDD")
 
 
 def sink_unit(suffix, x, y, drain):
-    mos("nmos", f"MNC{suffix}", x, y, 2, 2, drain, "ncasc", f"nb{suffix}", "VSS")
+    mos("nmos", f"MNC{suffix}", x, y, 2, 2, drain, "ncgate", f"nb{suffix}", "VSS")
     w = unit_width(suffix)
-    mos("nmos", f"MNU{suffix}B", x, y + 100, w, 10, f"nb{suffix}", "nbias", f"nm{suffix}", "VSS")
-    mos("nmos", f"MNU{suffix}A", x, y + 200, w, 10, f"nm{suffix}", "nbias", "VSS", "VSS")
+    mos("nmos", f"MNU{suffix}B", x, y + 100, w, 10, f"nb{suffix}", "ngate", f"nm{suffix}", "VSS")
+    mos("nmos", f"MNU{suffix}A", x, y + 200, w, 10, f"nm{suffix}", "ngate", "VSS", "VSS")
 
 
 text(-600, -1400, "Charge source and sink", 0.4)
@@ -142,6 +142,27 @@ text(780, -220, "400 um2 on pbias: at V_SG=0.9 V the C-V gives 400 fF per 100 um
 text(780, -80, "400 um2 on nbias: at V_GS=0.7 V the C-V gives 366 fF per 100 um2 at tt and 325 at ss, -20 C, 1.3 pF")
 text(780, -30, "100 um2 on each cascode line, in strong inversion at 1.0 V and 0.8 V: 0.4 pF each")
 
+# gate filters: a series device that carries no DC current, held on from the far rail, and MOS
+# capacitors on the filtered gate, so that the charge of each steering edge stays off the lines.
+# Series devices of 120 to 370 kohm settle each gate in 0.1 to 0.3 us, under a tenth of the 5 us
+# phase, and a sub-ns spike on a gate moves its line by a few uV through them.
+# pcasc runs from 0.5 V at ss_cold to 1.6 V at ff_hot and sits at VDD while stopped, so pcgate is
+# fed by an NMOS and a PMOS in parallel: a PMOS alone is off at ss_cold, an NMOS alone while stopped,
+# and either left pcgate floating in the operating point.
+mos("pmos", "MRP", 0, 700, 0.3, 2, "pgate", "VSS", "pbias", "VDD")
+mos("nmos", "MRPC", 520, 700, 0.3, 10, "pcgate", "VDD", "pcasc", "VSS")
+mos("pmos", "MRPCP", 520, 600, 0.3, 10, "pcgate", "VSS", "pcasc", "VDD")
+mos("pmos", "MCPCG", 650, 700, 10, 10, "VDD", "pcgate", "VDD", "VDD")
+mos("nmos", "MRN", 0, 840, 0.3, 10, "ngate", "VDD", "nbias", "VSS")
+mos("nmos", "MCNG1", 130, 840, 10, 10, "VSS", "ngate", "VSS", "VSS")
+mos("nmos", "MCNG2", 260, 840, 10, 10, "VSS", "ngate", "VSS", "VSS")
+mos("nmos", "MRNC", 520, 840, 0.3, 10, "ncgate", "VDD", "ncasc", "VSS")
+mos("nmos", "MCNCG", 650, 840, 10, 10, "VSS", "ncgate", "VSS", "VSS")
+text(800, 680, "MRP 0.3/2: 120 to 240 kohm into the 0.8 pF of the source mirror gates, 0.1 to 0.2 us (0.3/10 took 1 us at ss_cold)")
+text(800, 710, "MRPC, MRN, MRNC 0.3/10: 160 to 370 kohm into 0.5 to 1.2 pF, 0.1 to 0.3 us.\nMRPCP 0.3/10: holds pcgate at pcasc while stopped, weaker than MRPC while running")
+text(800, 740, "200 um2 on ngate and 100 um2 on each cascode gate hold the edge charge that the lines held before.\n"
+     "pgate has none: 200 um2 there slowed the reference's settling through pbias and doubled its drift over freq_a's window")
+
 # clamp
 mos("nmos", "MNK", 0, 80, 1, 4, "vcap", "stop", "VSS", "VSS")
 mos("nmos", "MNKD", 1400, 80, 1, 4, "dump", "stop", "VSS", "VSS")
@@ -150,7 +171,8 @@ text(1460, 120, "hold dump and dref at VSS while stop, when only leakage would s
 text(60, 60, "clamp W/L=0.25: about 30 uA at 0.55 V, so vcap empties in well under 1 us while stop")
 
 # stop ties
-inverter("XST", 1400, 360, "stop", "stopb", w=1)
+inverter("XST", 1400, 360, "stop", "stopb", w=1, l=1)
+text(1460, 330, "stop inverter: static, 1 um long so that its gates are reached over the channel in the drawn rows")
 for leg in range(1, 6):
     x = (leg - 1) * 260
     mos("pmos", f"MPT{leg}M", x, 360, 0.5, 2, f"sm{leg}", "stopb", "VDD", "VDD")

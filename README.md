@@ -144,7 +144,7 @@ regenerate the datasheet's table and plots from the run folder.
 |---|---|
 | xschem/ | leaf schematics and symbols, edited as sources, except the charge cell, which `type_charge.py` generates and which says so; the stop ties and the supply detector are connected by net labels |
 | spice/ | himosc_core and himosc, hand-written SPICE that instantiates leaves, and the well junction estimates himosc_well and himosc_comparator_well, which himosc places |
-| layout/ | Magic scripts of the drawn cells and of the core, `rows.tcl` (the row planner that the comparator and the charge cell share), `rules.py`, the own LU.b and wide-metal spacing checks, `core_extraction.py`, which writes the core's own extraction (`make extraction`), and `plot_layout.py`, which draws the layout pictures in doc/ (`make pictures`) |
+| layout/ | Magic scripts of the drawn cells and of the core, `rows.tcl` (the comparator's row planner), `compact.tcl` (the charge cell's row planner, which wires each row over its own devices), `rules.py`, the own LU.b and wide-metal spacing checks, `core_extraction.py`, which writes the core's own extraction (`make extraction`), and `plot_layout.py`, which draws the layout pictures in doc/ (`make pictures`) |
 | benches/ | ngspice decks, the whole-circuit fixture, `clock.py`, which measures the clock, and the model's command benches (`model.py`, `model_params.py`, `model_noise.py`) |
 | model/ | the behavioural model: the period equations, the parameter files, the block decks that measure the parameters, the jitter estimate and the records |
 | signoff/ | the configurations (the whole circuit, each drawn cell and the core), the copy of the locked limits, the pending list, and in crossed/ the configuration of the crossed corners, which CI does not run |
