@@ -144,24 +144,35 @@ text(780, -30, "100 um2 on each cascode line, in strong inversion at 1.0 V and 0
 
 # gate filters: a series device that carries no DC current, held on from the far rail, and MOS
 # capacitors on the filtered gate, so that the charge of each steering edge stays off the lines.
-# Series devices of 120 to 370 kohm settle each gate in 0.1 to 0.3 us, under a tenth of the 5 us
-# phase, and a sub-ns spike on a gate moves its line by a few uV through them.
-# pcasc runs from 0.5 V at ss_cold to 1.6 V at ff_hot and sits at VDD while stopped, so pcgate is
-# fed by an NMOS and a PMOS in parallel: a PMOS alone is off at ss_cold, an NMOS alone while stopped,
-# and either left pcgate floating in the operating point.
+# Each gate settles in 0.1 to 0.3 us, under a tenth of the 5 us phase, while a sub-ns spike on a
+# gate moves its line by a few uV.
+# 0.3/2: 120 to 240 kohm into the 0.8 pF of the source mirror gates (0.3/10 took 1 us at ss_cold)
 mos("pmos", "MRP", 0, 700, 0.3, 2, "pgate", "VSS", "pbias", "VDD")
+
+# 0.3/10: 160 to 370 kohm into 0.5 pF. pcasc runs from 0.5 V at ss_cold, where a PMOS with its well
+# on VDD is off, to VDD while stopped, where this NMOS is off, so both feed pcgate.
 mos("nmos", "MRPC", 520, 700, 0.3, 10, "pcgate", "VDD", "pcasc", "VSS")
 mos("pmos", "MRPCP", 520, 600, 0.3, 10, "pcgate", "VSS", "pcasc", "VDD")
+
+# 100 um2, as on pcasc, holds the cascode gates' edge charge
 mos("pmos", "MCPCG", 650, 700, 10, 10, "VDD", "pcgate", "VDD", "VDD")
+
+# 0.3/10: 160 to 230 kohm into 1.2 pF
 mos("nmos", "MRN", 0, 840, 0.3, 10, "ngate", "VDD", "nbias", "VSS")
+
+# 200 um2 holds the sink mirror gates' edge charge. pgate has none, because 200 um2 there slowed the
+# reference's settling through pbias and doubled its drift over freq_a's window.
 mos("nmos", "MCNG1", 130, 840, 10, 10, "VSS", "ngate", "VSS", "VSS")
 mos("nmos", "MCNG2", 260, 840, 10, 10, "VSS", "ngate", "VSS", "VSS")
+
+# 0.3/10: 160 to 240 kohm into 0.5 pF, and 100 um2 as on ncasc
 mos("nmos", "MRNC", 520, 840, 0.3, 10, "ncgate", "VDD", "ncasc", "VSS")
 mos("nmos", "MCNCG", 650, 840, 10, 10, "VSS", "ncgate", "VSS", "VSS")
-text(800, 680, "MRP 0.3/2: 120 to 240 kohm into the 0.8 pF of the source mirror gates, 0.1 to 0.2 us (0.3/10 took 1 us at ss_cold)")
-text(800, 710, "MRPC, MRN, MRNC 0.3/10: 160 to 370 kohm into 0.5 to 1.2 pF, 0.1 to 0.3 us.\nMRPCP 0.3/10: holds pcgate at pcasc while stopped, weaker than MRPC while running")
-text(800, 740, "200 um2 on ngate and 100 um2 on each cascode gate hold the edge charge that the lines held before.\n"
-     "pgate has none: 200 um2 there slowed the reference's settling through pbias and doubled its drift over freq_a's window")
+text(800, 680, "gate filters: series devices of 120 to 370 kohm, no DC current, settle each gate in 0.1 to 0.3 us")
+text(800, 710, "MRP 0.3/2 into the 0.8 pF of the source mirror gates. MRPC, MRN, MRNC 0.3/10 into 0.5 to 1.2 pF.\n"
+     "MRPCP 0.3/10 holds pcgate at pcasc while stopped, where MRPC is off")
+text(800, 760, "200 um2 on ngate and 100 um2 on each cascode gate, as on the lines. None on pgate:\n"
+     "200 um2 there slowed the reference's settling through pbias")
 
 # clamp
 mos("nmos", "MNK", 0, 80, 1, 4, "vcap", "stop", "VSS", "VSS")
