@@ -509,22 +509,25 @@ Metal4 column from that row up through the steering rows, where it took 0.66 fF 
 2.63 mV at tt against 0.94 mV before. Fix: the NMOS sits at the left end of the row and pcgate's
 column runs with the bias columns at the left edge, after which VDD less pcasc is 1.19 mV.
 
-The gate filters left the reference's settling and the supply dip
------------------------------------------------------------------
+The gate filters left the reference's settling and a comparator step
+--------------------------------------------------------------------
 
-The fourth attempt at the bias ripple row put the charge cell's mirror and cascode gates behind
-gate filters. In freq_a on the core's own extraction the row's figure fell from 0.606 to 0.371 mV
-at tt (0.304 at ss_cold, 0.445 at ff_hot), the edge spikes on VDD less pbias from 0.27 to 0.10 mV
-and those on nbias from 0.21 to 0.02 mV, and the nbias ripple is 0.058 to 0.080 mV. The row is
-still missed, for two causes that the filters cannot reach. The reference settles with a time
-constant of about 6 us and still moves VDD less pbias by 0.21 to 0.34 mV through the window. At each
-CLK edge the fixture's supply dips by 0.4 to 0.5 mV for about 3 ns, pbias follows it only in
-part, and a step of about 0.06 mV is left that decays over 1 us. A scratch copy of freq_a at tt
-that fed the threshold followers an ideal copy of pbias gave the same edge steps, so they come
-from the core, through the comparators' own pbias devices or the supply dip.
+The fourth attempt at the bias ripple row put the charge cell's mirror and cascode gates behind gate
+filters. In freq_a on the core's own extraction the row's figure fell from 0.606 to 0.371 mV at tt
+(0.304 at ss_cold, 0.445 at ff_hot), the edge spikes on VDD less pbias from 0.27 to 0.10 mV and
+those on nbias from 0.21 to 0.02 mV, and the nbias ripple is 0.058 to 0.080 mV. The row is still
+missed, for two causes that the filters cannot reach. The reference settles with a time constant of
+about 6 us and still moves VDD less pbias by 0.21 to 0.34 mV through the window. At each rising CLK
+edge VDD less pbias steps by about 0.07 mV and comes back over 1 us. Scratch copies of freq_a at tt
+rule out the charge cell, the followers and the supply as its source, which leaves the comparators.
+It stays when the charge cell's series devices are fed from ideal copies of pbias and pcasc (edge
+spike 0.096 against 0.098 mV), when the threshold followers are fed the same way, and when the
+fixture's 1 ohm supply resistor, which dips VDD by 0.5 mV for 3 ns at each edge, is cut to 1 mohm
+(0.077 mV). In the core, pbias couples 0.52 fF to t1, the node under comparator H's tail cascode,
+and the comparators' tail and pull-up mirrors hang on it directly.
 
 The cascode lines, which the row does not hold, ripple by 1.1 to 2.1 mV. At each steering edge the
 sink cascodes' drains (nc) step between dump and vcap and put about 1 fC on ncgate, 2.6 mV at tt,
 and the filter passes it on to ncasc within the phase, where the bias leaf takes about 3 us to
-restore it. A filter slow enough to hold that charge off ncasc would hold the step on ncgate
-through the phase.
+restore it. A filter slow enough to hold that charge off ncasc would hold the step on ncgate through
+the phase.
