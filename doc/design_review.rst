@@ -327,3 +327,63 @@ coefficient), that no stop tie conducts while running or forms a path from VDD t
 stopped, the ties' leakage at 85 C (about 1e-4 of any current), the tail well estimate (43 fF
 within 3.5% over the swing), the steering gates' load on q and qb, and taking both ranges of the
 ratio under mismatch from one sample.
+
+Review of the plan for the core, the trim and the supply hazards
+----------------------------------------------------------------
+
+A reviewer who had no part in the plan read the specification, the plan with its sections on the
+drawn core, the production trim and the supply and enable hazards, and the closed design's
+netlists, worked the cases by hand and simulated nothing. Findings 18 to 28 of that review are
+in the table above. The rest are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 28 25 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 29
+     - In the stop state pcasc sits at VDD and ncasc at VSS, and every branch of the reference
+       runs through a cascode whose generator needs the other's to conduct, so a kick on pcore
+       alone never starts the reference.
+     - high
+     - The kick acts on the cascode loop as well as on pcore, limited to a few times the settled
+       branch current, armed by a level and ended from node a.
+     - ``bias_start`` at every corner, with a row on the reference's unit current when the
+       hold-off ends
+     - open (``kick_loop``)
+   * - 30
+     - With EN tied high and VREF arriving after the hold-off, the window is a fixed share of a
+       VREF that is still low, under both knees of the capacitor, and the clock runs up to about
+       3.5 times fast while VREF rises.
+     - high
+     - A VREF-valid detector on the lower tap, with a level that does not come from VREF, joins
+       ready and empties the timer.
+     - a bench with VREF arriving late as a step and as ramps, at tt, ss_cold and ff_hot
+     - open (``vref_late``)
+   * - 31
+     - A trim code that changes while the clock runs can halve a low phase, and a fuse register
+       that resets to zero selects the fastest clock.
+     - medium
+     - Part of the production trim, which is not built.
+     - the trim's code-change bench
+     - open (``trim``)
+   * - 32
+     - A supply dip during a high phase re-asserts the detector, and a latch reset at once cuts
+       the high phase to a runt.
+     - medium
+     - A re-assert acts as EN falling does: it blocks set and empties the timer only once CLK is
+       low.
+     - a brown-out bench with dips started early and late in each phase
+     - open (``dip_runt``)
+   * - 33
+     - Six trim bits cannot give both the span and a step of 0.8% of the frequency.
+     - medium
+     - Part of the production trim, which is not built.
+     - the trim array bench and the trim search
+     - open (``trim``)
+
