@@ -444,3 +444,50 @@ they ran after it before; they take about 80 s of one core. signoff runs the tt 
 27 C, which at tt are the same conditions (about 530 s). The time saved against a7cbbb7 was not
 split between its causes, among them the slow ramp's move into the supply bench and the 3.5%
 shorter simulated time of the centred circuit for the same number of periods. On 2 cores the check would take about 1 hour 45 minutes.
+
+Gate filters in the charge cell
+-------------------------------
+
+With the charge cell's gate filters (commit 354431c), ``.ci/run`` on a fresh clone took 1822 s
+(30.4 minutes) on 8 cores, against 1680 s on commit f948968, and the spec check of
+``signoff/himosc.toml`` took 1725 s. The runs took at least 12545 s (the model bench's command
+times are not counted), read from the run folders' file times as above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest s
+     - Total s
+   * - freq_a
+     - 36
+     - 175
+     - 4686
+   * - supply
+     - 3
+     - 1102
+     - 2598
+   * - range
+     - 6
+     - 408
+     - 2380
+   * - drift
+     - 3
+     - 472
+     - 1293
+   * - startup
+     - 3
+     - 275
+     - 795
+   * - enable_toggle
+     - 3
+     - 226
+     - 655
+   * - bias_start
+     - 3
+     - 46
+     - 121
+
+Every whole-circuit run grew by 4 to 6%, which is the filters' share of the device evaluations.
+The check is over its 30 minutes (open item ``ci_time``).

@@ -41,10 +41,10 @@ The subcircuit is `himosc VREF EN RANGE CLK VDD VSS` in `spice/himosc.spice`.
 
 The datasheet, `doc/datasheet.rst`, gives every row with its limit, its figure at each corner,
 the netlist that its bench simulated and its run, with plots and the open items. The figures
-below are from the run of `.ci/run` on a fresh clone of commit f948968 (`signoff run
-signoff/himosc.toml`, SIGNOFF OPEN: the bias ripple row is the one failure, and it is listed).
-Range A at tt, 100.42 kHz, lies 5.4% inside the 95 kHz edge of the freq_a_typ row and 4.6%
-inside its 105 kHz edge.
+below are from the run of `.ci/run` on a fresh clone of commit 354431c (`signoff run
+signoff/himosc.toml`, SIGNOFF OPEN: the bias ripple and threshold step rows are the failures, and
+both are listed). Range A at tt, 100.18 kHz, lies 5.2% inside the 95 kHz edge of the freq_a_typ
+row and 4.8% inside its 105 kHz edge.
 Each figure is marked by what simulated it:
 
 - schematic, core extracted: a whole-circuit bench with the drawn core (timing capacitor, charge
@@ -62,34 +62,35 @@ and cap bcs, 3.3 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Range A frequency | 95 to 105 kHz at tt | 100.42 kHz | 99.08 kHz | 100.45 kHz | freq_a | schematic, core extracted | met |
-| Range A at 3.0 V, 27 C | within 20% of typical | 100.42 kHz | 100.97 kHz (+0.5%) | 99.98 kHz (-0.4%) | freq_a | schematic, core extracted | met |
-| Range B at 3.0 V, 27 C | within 20% of typical | 25.17 kHz | 25.34 kHz (+0.7%) | 25.03 kHz (-0.6%) | range | schematic, core extracted | met |
-| Range B over range A | 0.2425 to 0.2575 | 0.2506 | 0.2508 | 0.2507 | range | schematic, core extracted | met |
-| Range B over range A, mismatch | mean +-3 sigma in 0.2425 to 0.2575 | 0.2463 to 0.2555 (30 samples) | | | freq_a | schematic, core extracted | met |
-| Temperature drift, box, range A | 500 ppm/C | 91 | 175 | 164 | drift | schematic, core extracted | met |
-| Supply sensitivity, worse range | 1 %/V | 0.225 | 0.220 | 0.221 | supply | schematic, core extracted | met |
-| Mismatch, sigma over mean | 3% | 2.41% (30 samples) | | | freq_a | schematic, core extracted | met |
-| Supply current, range A | 8 uA | 4.17 uA | 3.15 uA | 5.47 uA | freq_a | schematic, core extracted | met |
-| Model frequency against the transistors | 1% | 0.079% | 0.132% | 0.064% | model | model | met |
-| Start-up after a 10 us ramp, worse range | 200 us | 145.1 us | 152.0 us | 143.1 us | startup | schematic, core extracted | met |
-| Start-up on a 1 ms ramp, from the ramp's start | 1200 us | 907.9 us | 1021 us | 904.9 us | supply | schematic, core extracted | met |
-| Shortest period after start-up over settled | 0.9 | 0.996 | 0.997 | 0.996 | freq_a, startup, supply | schematic, core extracted | met |
-| Shortest half period with EN toggled | 0.9 | 0.993 | 0.996 | 0.993 | enable_toggle | schematic, core extracted | met |
-| Last period in the frequency window over the window's mean | 1000 ppm | 148 ppm | 120 ppm | 149 ppm | freq_a | schematic, core extracted | met |
-| Shortest half period after a RANGE switch | 0.9 | 0.9994 | 0.9985 | 0.9994 | range | schematic, core extracted | met |
+| Range A frequency | 95 to 105 kHz at tt | 100.18 kHz | 98.82 kHz | 100.25 kHz | freq_a | schematic, core extracted | met |
+| Range A at 3.0 V, 27 C | within 20% of typical | 100.18 kHz | 100.70 kHz (+0.5%) | 99.77 kHz (-0.4%) | freq_a | schematic, core extracted | met |
+| Range B at 3.0 V, 27 C | within 20% of typical | 25.14 kHz | 25.31 kHz (+0.7%) | 25.00 kHz (-0.6%) | range | schematic, core extracted | met |
+| Range B over range A | 0.2425 to 0.2575 | 0.2510 | 0.2511 | 0.2510 | range | schematic, core extracted | met |
+| Range B over range A, mismatch | mean +-3 sigma in 0.2425 to 0.2575 | 0.2476 to 0.2547 (30 samples) | | | freq_a | schematic, core extracted | met |
+| Temperature drift, box, range A | 500 ppm/C | 94 | 178 | 170 | drift | schematic, core extracted | met |
+| Supply sensitivity, worse range | 1 %/V | 0.272 | 0.268 | 0.263 | supply | schematic, core extracted | met |
+| Mismatch, sigma over mean | 3% | 2.38% (30 samples) | | | freq_a | schematic, core extracted | met |
+| Supply current, range A | 8 uA | 4.09 uA | 3.08 uA | 5.39 uA | freq_a | schematic, core extracted | met |
+| Model frequency against the transistors | 1% | 0.080% | 0.134% | 0.062% | model | model | met |
+| Start-up after a 10 us ramp, worse range | 200 us | 145.2 us | 152.3 us | 143.2 us | startup | schematic, core extracted | met |
+| Start-up on a 1 ms ramp, from the ramp's start | 1200 us | 908.1 us | 1021 us | 905.2 us | supply | schematic, core extracted | met |
+| Shortest period after start-up over settled | 0.9 | 0.994 | 0.996 | 0.994 | freq_a, startup, supply | schematic, core extracted | met |
+| Shortest half period with EN toggled | 0.9 | 0.992 | 0.994 | 0.992 | enable_toggle | schematic, core extracted | met |
+| Last period in the frequency window over the window's mean | 1000 ppm | 176 ppm | 140 ppm | 187 ppm | freq_a | schematic, core extracted | met |
+| Shortest half period after a RANGE switch | 0.9 | 0.9989 | 0.9992 | 0.9987 | range | schematic, core extracted | met |
 | Reference start-up, worst of three cases | 40 us | 25.3 us | 26.3 us | 23.9 us | bias_start | schematic | met |
-| Follower phase margin, upper / lower | 60 deg | 85.8 / 85.6 | 85.7 / 85.6 | 85.8 / 85.5 | follower_ac | schematic | met |
+| Follower phase margin, upper / lower | 60 deg | 85.8 / 85.5 | 85.7 / 85.6 | 85.8 / 85.5 | follower_ac | schematic | met |
 | Capacitor slope, -20 to 27 C / 27 to 85 C | 2550 to 3360 / 2650 to 3410 ppm/C | 2802 / 3258 | 2602 / 3407 | 2686 / 2908 | tcap_cv | schematic | met |
-| Bias line ripple, worse of VDD less pbias and nbias | 0.06 mV | 0.48 mV | 0.45 mV | 0.50 mV | freq_a | schematic, core extracted | missed |
-| Duty cycle (stretch) | 48.5 to 51.5% | 50.0% | 50.1% | 50.0% | freq_a | schematic, core extracted | met |
-| Drift (stretch) | 200 ppm/C | 91 | 175 | 164 | drift | schematic, core extracted | met |
+| Bias line ripple, worse of VDD less pbias and nbias | 0.06 mV | 0.37 mV | 0.30 mV | 0.44 mV | freq_a | schematic, core extracted | missed |
+| Threshold step across a CLK edge, worse of V_TH and V_TL | 0.35 mV | 3.10 mV | 2.45 mV | 3.23 mV | freq_a | schematic, core extracted | missed |
+| Duty cycle (stretch) | 48.5 to 51.5% | 49.9% | 50.0% | 49.9% | freq_a | schematic, core extracted | met |
+| Drift (stretch) | 200 ppm/C | 94 | 178 | 170 | drift | schematic, core extracted | met |
 | VREF current | | 0.84 uA | 0.77 uA | 0.93 uA | freq_a | schematic, core extracted | printed |
 
 The slow-ramp run, the first of the supply bench's two transients, ends at 1.06 ms and takes
 steps of at most 0.15 us, because at ss_cold ngspice stopped with 'timestep too small' at a
 comparator trip with other steps (`doc/cpu_time.rst`, open item ramp_crash). In the same CI run
-the model bench gives errors of 0.079 / 0.132 / 0.064% with no transient fallback.
+the model bench gives errors of 0.080 / 0.134 / 0.062% with no transient fallback.
 
 The timing capacitor, the charge cell and the comparator are drawn (layout/) and sign off on
 their own (`signoff run` of each configuration in the same CI run), each with zero DRC errors, an
@@ -101,7 +102,7 @@ parts (`signoff/himosc_tcap.toml`), the range B over range A source current
 signs off as one block (`signoff/himosc_core.toml`) with zero DRC errors, an LVS match and the
 same source current ratio through the core. Every whole-circuit bench simulates the core's own
 extraction (`make extraction`). On Magic's netlist of the core as it comes, in which the
-capacitor's gate area is counted twice on vcap, range A at tt is 97.13 kHz against 100.42 kHz on the own extraction (`make freq`, which
+capacitor's gate area is counted twice on vcap, range A at tt is 96.90 kHz against 100.18 kHz on the own extraction (`make freq`, which
 runs freq_a at tt, 3.0 V and 27 C on both netlists side by side, and `make check`). The crossed
 corners were run outside CI (`doc/crossed_corners.rst`), and the model's records (temperature
 sweep, jitter, yield) are in `doc/model.rst`. The list of open items is `signoff/pending`, which
@@ -130,7 +131,7 @@ touches, the listed misses among them, and exits 0 whenever both runs gave a fre
 the rows are judged by `make check`.
 
 The test command is `make check`, which `.ci/run` calls. A whole `make check` takes
-about 28 minutes on 8 cores (`doc/cpu_time.rst`). While designing, run one bench at one corner with
+about 30 minutes on 8 cores (30.4 in the CI run of 354431c, `doc/cpu_time.rst`). While designing, run one bench at one corner with
 `signoff sim signoff/himosc.toml BENCH --corner tt --samples 0`.
 
 Records too long for CI are make targets written up in `doc/model.rst`: `make model-sweep`
