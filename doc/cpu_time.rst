@@ -450,7 +450,7 @@ Gate filters in the charge cell
 
 With the charge cell's gate filters (commit 354431c), ``.ci/run`` on a fresh clone took 1822 s
 (30.4 minutes) on 8 cores, against 1680 s on commit f948968, and the spec check of
-``signoff/himosc.toml`` took 1725 s. The runs took at least 12545 s (the model bench's command
+``signoff/himosc.toml`` took 1711 s. The runs took at least 12545 s (the model bench's command
 times are not counted), read from the run folders' file times as above:
 
 .. list-table::
