@@ -36,8 +36,8 @@ build/gds/%.gds: layout/%.tcl
 	mv build/gds/$*.magic/$*.gds $@
 
 # cells drawn by the row planners
-build/gds/himosc_comparator.gds: layout/rows.tcl
-build/gds/himosc_charge.gds: layout/compact.tcl
+build/gds/himosc_comparator.gds: layout/rows.tcl layout/devices.tcl
+build/gds/himosc_charge.gds: layout/compact.tcl layout/devices.tcl
 
 # the core places the drawn cells from their GDS files
 $(CORE): $(LAYOUTS)
