@@ -531,3 +531,19 @@ sink cascodes' drains (nc) step between dump and vcap and put about 1 fC on ncga
 and the filter passes it on to ncasc within the phase, where the bias leaf takes about 3 us to
 restore it. A filter slow enough to hold that charge off ncasc would hold the step on ncgate through
 the phase.
+
+The hazard circuit did not pass the whole check
+-----------------------------------------------
+
+A supply detector of bounded hysteresis fed from the reference, a kick armed by a level, a
+VREF-valid detector, a two-stage Miller threshold follower and benches for brown-outs, EN runts, a
+late VREF and slow ramps were built together and met every hazard row that ran at tt, ss_cold and
+ff_hot, but a whole ``.ci/run`` of that circuit failed. 22 of the 30 mismatch samples of
+``freq_a`` found no operating point in the stopped state (a singular matrix at a NAND node of the
+charge cell, with gmin and source stepping and the transient start failing), the drift runs and the
+ff runs at 3.0 V and 27 C stopped with 'timestep too small' about 0.25 us after EN rose, and the
+two-stage follower raised range A's mismatch from 1.49% to 2.52% over the same 7 samples, against
+the 3% row, through its input offset. That circuit is therefore not in the design. Cause: a
+stopped state whose operating point depends on the new detector's reference-fed legs, and a
+follower input pair too small for its offset. Fix: not yet made; the items stay listed
+(``brownout``, ``en_runt``, ``vref_late``, ``kick_loop``, ``dip_runt``, ``threshold_step``).
