@@ -89,7 +89,8 @@ gives what the whole-circuit testbench (``benches/fixture.inc``) connects to eac
    * - EN
      - input
      - VDD logic
-     - 1 runs the clock. 0 stops it once CLK is low and turns the reference off.
+     - 1 runs the clock. 0 stops it once CLK is low and turns the reference off. VREF stays
+       loaded by the ladder.
      - a VDD step with a 100 ns edge through 10 kohm, 20 fF at the pin, rising at 2 us or tied
        to VDD in the start-up benches
    * - RANGE
@@ -160,7 +161,8 @@ and no period is more than 1% shorter than the settled one. A settled clock is r
 10 us supply ramp at every corner. You can switch RANGE at any time, because the current changes
 at once and the phase in progress finishes at the new current, so no CLK phase is more than 1%
 shorter than the range A half period. When
-EN falls, the high phase in progress finishes, CLK stays low and the reference is turned off. When
+EN falls, the high phase in progress finishes, CLK stays low and the reference is turned off. VREF
+stays loaded by the ladder, whose rppd string runs from VREF to VSS with no switch. When
 EN rises again, the hold-off runs again before the first edge, which comes about 40 us later at
 typical.
 
@@ -169,11 +171,10 @@ Results
 
 Each row is marked by the netlist that its bench simulated:
 
-- extracted: the whole-circuit benches and ``follower_ac`` simulate the drawn comparator, and the
-  whole-circuit benches the drawn charge cell as well, from their Magic extraction, and the other
-  leaves from their schematics. The timing capacitor stays on its schematic, because the kit's
-  extraction counts its gate area twice (open item ``extracted_frequency``).
-- schematic: the block benches that hold no drawn leaf.
+- schematic, core extracted: a whole-circuit bench with the drawn core (timing capacitor, charge
+  cell and both comparators) from its own extraction, and the reference, control, ladder,
+  followers and latch from their schematics.
+- schematic: a block bench on schematics, ``follower_ac`` among them.
 - model: the behavioural model in ``model/``, with its parameters from block benches at the same
   corner (``doc/model.rst``).
 
