@@ -3,7 +3,7 @@ himosc datasheet
 
 himosc is a two-range relaxation oscillator on IHP SG13G2 for an always-on sensor sequencer. It
 clocks at 100 kHz in range A and at 25 kHz in range B from a 2.7 to 3.3 V battery rail over -20 to
-85 C, and draws about 4 uA at typical. A charge current from a weak-inversion beta-multiplier
+85 C, and draws about 4 uA at typical (row ``idd_a`` under Results). A charge current from a weak-inversion beta-multiplier
 reference charges and discharges a timing capacitor between two thresholds taken from VREF
 (V_TL = 0.40 V and V_TH = 0.75 V at VREF = 1.2 V). Two comparators and an SR latch turn the
 current around and drive CLK, which is high while the capacitor charges.
@@ -84,7 +84,8 @@ gives what the whole-circuit testbench (``benches/fixture.inc``) connects to eac
    * - VREF
      - input
      - 1.2 V
-     - threshold reference, loaded by the ladder (about 0.84 uA at typical)
+     - threshold reference, loaded by the ladder (about 0.84 uA at typical, the VREF current
+       under Results)
      - 1.2 V through 1 kohm, 2 pF at the pin
    * - EN
      - input
@@ -164,7 +165,9 @@ shorter than the range A half period. When
 EN falls, the high phase in progress finishes, CLK stays low and the reference is turned off. VREF
 stays loaded by the ladder, whose rppd string runs from VREF to VSS with no switch. When
 EN rises again, the hold-off runs again before the first edge, which comes about 40 us later at
-typical.
+typical. The figures of this section are those of the tables under Results (rows
+``startup``, ``start_period``, ``ramp_start_period``, ``min_half_ratio`` and the restart time
+of ``enable_toggle``).
 
 Results
 -------

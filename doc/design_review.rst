@@ -200,7 +200,8 @@ simulated nothing.
        driven by the opposite phase, or steering gates driven from a rail that does not follow
        VDD, are the next steps.
      - ``supply`` at every corner, both ranges
-     - see ``signoff/pending``
+     - closed: ``supply_sens`` is met at 0.272 / 0.268 / 0.263 %/V at tt / ss_cold / ff_hot (CI
+       run of 354431c)
    * - 20
      - On a slow supply ramp the hold-off timer, which starts as soon as the logic works, ends
        with VDD near 1.3 to 1.7 V on a 1 ms ramp, before the comparators can resolve V_TH and

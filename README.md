@@ -30,7 +30,7 @@ sg13_hv.
 |---|---|---|---|
 | VDD | supply | 2.7 to 3.3 V | battery rail |
 | VSS | ground | 0 V | |
-| VREF | input | 1.2 V | threshold reference, 0.84 uA load at typical, also while stopped |
+| VREF | input | 1.2 V | threshold reference, 0.84 uA load at typical (the VREF current under Results), also while stopped |
 | EN | input | VDD logic | 1 runs; 0 stops once CLK is low. VDD then draws leakage only, and the ladder still loads VREF as while running. |
 | RANGE | input | VDD logic | 0 selects range A (100 kHz), 1 range B (25 kHz) |
 | CLK | output | VDD logic | clock, high while the capacitor charges; drives 50 fF and an sg13_hv inverter |
